@@ -1,0 +1,87 @@
+from sheets import Sheet, symbol
+
+PEAKDET = [("vdd", "io"), ("vss", "io"), ("dp", "in"), ("dn", "in"), ("ibdet", "in"), ("ibset", "in"), ("vpk", "out")]
+OTA = [("vdd", "io"), ("vss", "io"), ("inp", "in"), ("inn", "in"), ("ibota", "in"), ("out", "out")]
+AMPCTL = [("vdd", "io"), ("vss", "io"), ("dp", "in"), ("dn", "in"), ("iclamp", "in"), ("ibset", "in"),
+          ("ibota", "in"), ("ibdet", "in"), ("itail", "out")]
+
+P = dict(
+    wf="4u", lf="1u",
+    wu="2u", lu="4u",
+    rcm_l="50.6e-6", ccm="36.5e-6", chold="36.5e-6",
+    rset_l="63.6e-6", rref_l="96.5e-6",
+    m_diode=5, m_sig=2, m_sink=7,
+    ota_mbias=10, wp="2u", lp="4u", win="10u", lin="1u", rota_l="210e-6", wl="2u", ll="10u", ccomp="115.5e-6",
+    wst="40u", lst="1u", rst_l="38.4e-6",
+    rset_note="Rset 16.5k, retune by l",
+)
+
+
+def peakdet(p):
+    s = Sheet(PEAKDET)
+    s.note(-400, 50, "DETECTOR")
+    s.mos("n", "MFOLLOWP", 0, 200, "vdd", "dp", "vpk", "vss", p["wf"], p["lf"], note="0.5 uA/um average")
+    s.mos("n", "MFOLLOWN", 250, 200, "vdd", "dn", "vpk", "vss", p["wf"], p["lf"], note="0.5 uA/um average")
+    s.cap("CHOLD", 500, 200, "vpk", "vss", p["chold"], p["chold"], note="2 pF, 13 mV ripple")
+    s.mos("n", "MHOLD", 750, 200, "vpk", "bias", "vss", "vss", p["wu"], p["lu"], m=p["m_sig"], note="4 uA hold discharge")
+
+    s.note(-400, 350, "REPLICA AND SET-POINT")
+    s.res("rhigh", "RSENSEP", 0, 500, "dp", "vcm", "0.5e-6", p["rcm_l"], note="150k each")
+    s.res("rhigh", "RSENSEN", 250, 500, "dn", "vcm", "0.5e-6", p["rcm_l"])
+    s.cap("CSENSE", 500, 500, "vcm", "vss", p["ccm"], p["ccm"], note="2 pF, 1 MHz pole")
+    s.mos("n", "MREPLICA", 750, 500, "vdd", "vcm", "replica", "vss", p["wf"], p["lf"], note="1 uA/um, one conducting follower")
+    s.res("rppd", "RSET", 1000, 500, "ibset", "replica", "1e-6", p["rset_l"], note=p["rset_note"])
+    s.mos("n", "MSINK", 1250, 500, "replica", "bias", "vss", "vss", p["wu"], p["lu"], m=p["m_sink"], note="14 uA, replica plus ibset")
+    s.note(0, 620, "The set-point level sits on the ibset pin, so only gates may load it.")
+
+    s.note(-400, 650, "BIAS")
+    s.res("rppd", "RLIFT", 0, 800, "ibdet", "bias", "1e-6", p["rref_l"], note="25k lifts vref to about 1.13 V")
+    s.mos("n", "MDIODE", 250, 800, "bias", "bias", "vss", "vss", p["wu"], p["lu"], m=p["m_diode"], note="2 uA per unit")
+    s.write("hodxo_peakdet")
+    symbol("hodxo_peakdet", PEAKDET)
+
+
+def ota(p):
+    s = Sheet(OTA)
+    s.note(-400, 50, "BIAS")
+    s.mos("n", "MBIAS", 0, 200, "ibota", "ibota", "vss", "vss", p["wu"], p["lu"], m=p["ota_mbias"], note="0.5 uA per unit")
+    s.mos("n", "MTURN", 250, 200, "pbias", "ibota", "vss", "vss", p["wu"], p["lu"], note="ibota / 10")
+    s.mos("p", "MPBIAS", 500, 200, "pbias", "pbias", "vdd", "vdd", p["wp"], p["lp"])
+    s.mos("p", "MTAIL", 750, 200, "tail", "pbias", "vdd", "vdd", p["wp"], p["lp"], note="0.5 uA tail")
+
+    s.note(-400, 350, "INPUT PAIR")
+    s.res("rhigh", "RDEGENP", 0, 500, "tail", "sourcep", "0.5e-6", p["rota_l"], note="620k, gm about 1.1 uS")
+    s.res("rhigh", "RDEGENN", 250, 500, "tail", "sourcen", "0.5e-6", p["rota_l"])
+    s.mos("p", "MINP", 500, 500, "mirror", "inp", "sourcep", "sourcep", p["win"], p["lin"], note="well on source")
+    s.mos("p", "MINN", 750, 500, "out", "inn", "sourcen", "sourcen", p["win"], p["lin"], note="well on source")
+    s.note(0, 620, "Keep the OTA gm low, because the amplitude loop crossover must stay under 4 kHz.")
+
+    s.note(-400, 650, "LOAD AND COMPENSATION")
+    s.mos("n", "MLOADP", 500, 800, "mirror", "mirror", "vss", "vss", p["wl"], p["ll"], note="long for gain")
+    s.mos("n", "MLOADN", 750, 800, "out", "mirror", "vss", "vss", p["wl"], p["ll"])
+    s.cap("CCOMP", 1000, 800, "out", "vss", p["ccomp"], p["ccomp"], note="20 pF, dominant pole")
+    s.write("hodxo_ota")
+    symbol("hodxo_ota", OTA)
+
+
+def ampctl(p):
+    s = Sheet(AMPCTL)
+    s.note(-400, 50, "DETECTOR AND OTA")
+    s.sub("hodxo_peakdet", "xdetector", 100, 200, PEAKDET, ["vdd", "vss", "dp", "dn", "ibdet", "ibset", "vpk"])
+    s.sub("hodxo_ota", "xota", 500, 200, OTA, ["vdd", "vss", "vpk", "ibset", "ibota", "vctl"], note="inn on the set-point level")
+
+    s.note(-400, 350, "STEERING PAIR AND CLAMP")
+    s.res("rppd", "RDEGENCTL", 0, 500, "iclamp", "ctlsource", "1e-6", p["rst_l"], note="10k, Gm about 24 uS")
+    s.res("rppd", "RDEGENREF", 250, 500, "iclamp", "refsource", "1e-6", p["rst_l"])
+    s.mos("p", "MCTL", 500, 500, "itail", "vctl", "ctlsource", "iclamp", p["wst"], p["lst"], note="wells on iclamp")
+    s.mos("p", "MREF", 750, 500, "vss", "ibdet", "refsource", "iclamp", p["wst"], p["lst"], note="gate on vref")
+    s.note(0, 620, "A discharged CCOMP holds vctl low and steers all of iclamp into itail.")
+    s.note(0, 640, "The vref gate sits on the ibdet pin, about 1.1 V above vss.")
+    s.write("hodxo_ampctl")
+    symbol("hodxo_ampctl", AMPCTL)
+
+
+if __name__ == "__main__":
+    peakdet(P)
+    ota(P)
+    ampctl(P)

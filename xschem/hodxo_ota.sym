@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 -60 0 60 0 {}
+L 4 -60 -80 -60 0 {}
+L 4 60 -80 60 0 {}
+L 7 -80 -60 -60 -60 {}
+T {vdd} -55 -66 0 0 0.15 0.15 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=vdd dir=inout}
+L 7 -80 -40 -60 -40 {}
+T {vss} -55 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vss dir=inout}
+L 7 -80 -20 -60 -20 {}
+T {inp} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inp dir=in}
+L 7 60 -60 80 -60 {}
+T {inn} 55 -66 0 1 0.15 0.15 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=inn dir=in}
+L 7 60 -40 80 -40 {}
+T {ibota} 55 -46 0 1 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=ibota dir=in}
+L 7 60 -20 80 -20 {}
+T {out} 55 -26 0 1 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=out dir=out}
+T {@symname} -50 5 0 0 0.2 0.2 {}
+T {@name} -50 -100 0 0 0.2 0.2 {}
