@@ -26,7 +26,7 @@ Findings of the first review
      - At a regulated 2 x 200 uA the motional current and Po are too small, and the noise floor lies above -135 dBc/Hz.
      - Serious
      - Regulate near 2 x 450 uA, a set-point amplitude of 0.26 V on the drains.
-     - The power search at tt regulates at 16.95 uA into the master (2 x 339 uA) with a motional current of 296 uA in the de-Qed resonator. The phase-noise bench and model are not built yet.
+     - The power search at tt regulates at 16.95 uA into the master, 2 x 339 uA and so below the 2 x 450 uA of the fix, yet with a motional current of 296 uA in the de-Qed resonator, the current the fix aimed at. Whether this meets -135 dBc/Hz is open until the phase-noise bench and model are built.
    * - D3
      - A set-point that moves as 1/(mu R) while the clamp does not leaves no regulated point at 125 C.
      - Serious
