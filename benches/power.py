@@ -4,8 +4,8 @@ from pathlib import Path
 
 from hodxo import MeasurementError
 from hodxo.ngspice import read_wrdata
-from hodxo.regulation import MACRO_TAIL, TAIL_DRIFT_PCT, Simulator, check_rails, \
-    macro_deck, macro_figures, note, regulated_point
+from hodxo.regulation import MACRO_TAIL, TAIL_DRIFT_PCT, Simulator, macro_deck, macro_figures, \
+    note, regulated_point
 
 MACRO = Path("spice/hodxo.spice")
 
@@ -14,7 +14,6 @@ def main():
     simulator = Simulator.from_environment(MACRO)
     supply = float(os.environ["SIGNOFF_VDD"])
     point = regulated_point(simulator, supply)
-    check_rails(point.control, supply)
 
     # WHOLE MACRO FROM THE REGULATED POINT
     data = "macro.txt"

@@ -3,8 +3,7 @@ import sys
 from hodxo import MeasurementError
 from hodxo import resonator
 from hodxo.pulling import pushing_ppm
-from hodxo.regulation import Simulator, check_rails, core_impedance, note, regulated_point, \
-    supply_tag
+from hodxo.regulation import Simulator, core_impedance, note, regulated_point, supply_tag
 
 SUPPLIES = (3.0, 3.6)  # V
 
@@ -24,7 +23,6 @@ def main():
         tag = supply_tag(supply)
         figures[f"tail_ua_{tag}"] = point.tail * 1e6
         figures[f"ota_out_v_{tag}"] = point.control
-        check_rails(point.control, supply)
 
         zc, vds = core_impedance(simulator, supply, point.tail)
         note(f"{supply:.2f} V: Zc {zc.real:.2f} {zc.imag:+.2f}j ohm, pair Vds {vds:.4f} V")

@@ -544,6 +544,7 @@ def regulated_point(simulator, supply):
     master = read_wrdata(simulator.path(master_data), ["i-sweep", "v(itail)"])
     note(f"{supply:.2f} V: regulated tail {tail * 1e6:.3f} uA after {count} transients, "
          f"OTA output {control:.3f} V")
+    check_rails(control, supply)
     return RegulatedPoint(supply=supply, tail=tail, clamp=clamp, control=control,
                           motional=nearest.motional, detected=nearest.detected,
                           evaluations=count, master_current=master["i-sweep"],
