@@ -1,16 +1,25 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]
 NETLIST := build/netlist
 LEAVES := hodxo_bias hodxo_osc hodxo_squarer hodxo_ampctl
-BENCHES := loopgain kick startup duty pushing power system biasstart
+BENCHES := loopgain kick startup duty pushing power phasenoise system biasstart
 
 .PHONY: all netlists test pytest signoff clean $(addprefix sim-,$(BENCHES))
 
-all: netlists
+all: $(VENV_STAMP) netlists
+
+# PYTHON ENVIRONMENT
+$(VENV_STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
 
 netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES) hodxo_core))
 
@@ -30,13 +39,13 @@ $(NETLIST)/hodxo_core.spice: spice/hodxo_core.spice $(NETLIST)/hodxo_osc.spice $
 # CHECKS
 test: pytest signoff
 
-pytest:
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: $(VENV_STAMP) netlists
 	signoff run signoff/hodxo.toml
 
-$(addprefix sim-,$(BENCHES)): sim-%: netlists
+$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 clean:

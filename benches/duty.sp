@@ -6,8 +6,11 @@ xcore vdd 0 xp xn dp dn itail vgb ibsq clk hodxo_core
 vdd vdd 0 {vdd}
 
 * HELD REGULATED TAIL
-* 22.5 uA into the master is 2 x 450 uA in the pair; iclamp and the detector currents go to dummies.
-itail vdd itail 22.5u
+* The regulated master current at tt and 3.3 V, as the power bench finds it.
+* That bench fails when its finding moves away from this value.
+* iclamp and the detector currents go to dummies.
+.param tail_ua = 20.09
+itail vdd itail {tail_ua*1e-6}
 xdclamp iclamp iclamp 0 0 sg13_hv_nmos w=18u l=0.45u ng=2 m=1 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 xdset ibset ibset 0 0 sg13_hv_nmos w=6u l=0.45u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xdota ibota ibota 0 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -38,8 +41,11 @@ ckickp kickxp xp 50f
 ckickn kickxn xn 50f
 
 .control
+set num_threads=1
 save clk
 tran 0.02n 1.6u 1.2u
+let held_ua = 1e6*@itail[dc]
+echo "tail_ua = $&held_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(clk)

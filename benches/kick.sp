@@ -28,6 +28,7 @@ ckickp kickxp xp 50f
 ckickn kickxn xn 50f
 
 .control
+set num_threads=1
 save xp xn dp dn vtail#branch
 tran 0.1n 2.02u
 let vx = v(xp)-v(xn)

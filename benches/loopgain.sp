@@ -22,6 +22,7 @@ xpp pllout pll vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8
 iac xn xp dc 0 ac 1
 
 .control
+set num_threads=1
 save xp xn vtail#branch
 op
 let tail_ua = 1e6*i(vtail)

@@ -4,16 +4,20 @@ from pathlib import Path
 
 from hodxo import MeasurementError
 from hodxo.ngspice import read_wrdata
-from hodxo.regulation import MACRO_TAIL, TAIL_DRIFT_PCT, Simulator, macro_deck, macro_figures, \
-    note, regulated_point
+from hodxo.regulation import MACRO_TAIL, TAIL_DRIFT_PCT, Simulator, check_held_tail, macro_deck, \
+    macro_figures, note, regulated_point
 
 MACRO = Path("spice/hodxo.spice")
+DUTY_DECK = Path("benches/duty.sp")
 
 
 def main():
     simulator = Simulator.from_environment(MACRO)
     supply = float(os.environ["SIGNOFF_VDD"])
     point = regulated_point(simulator, supply)
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        # duty holds the regulated tail of tt, stated in its deck
+        check_held_tail(DUTY_DECK.read_text(), DUTY_DECK, point.tail)
 
     # WHOLE MACRO FROM THE REGULATED POINT
     data = "macro.txt"

@@ -31,6 +31,7 @@ ckickp kickxp xp 50f
 ckickn kickxn xn 50f
 
 .control
+set num_threads=1
 save xp xn vtail#branch
 tran 0.05n 2.03u
 meas tran tail find vtail#branch at=20n

@@ -25,8 +25,9 @@ xpp pllout pll vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8
 .csparam half={vdd/2}
 
 .control
+set num_threads=1
 save clk xdut.xamp.vctl
-tran 0.05n 5u
+tran 0.1n 5u
 meas tran edge_first when v(clk)=half rise=1 from=4u
 meas tran edge_last when v(clk)=half rise=61 from=4u
 let f_out_mhz = 60/(edge_last-edge_first)/1e6

@@ -109,3 +109,53 @@ def read_figures(path_or_text, names=None):
     if not figures:
         raise MeasurementError(f"{source}: no figures")
     return figures
+
+
+def read_raw(path):
+    lines = _read_text(path).splitlines()
+
+    # HEADER
+    fields = {}
+    row = 0
+    while row < len(lines) and lines[row].strip() != "Variables:":
+        key, _, value = lines[row].partition(":")
+        fields[key.strip().lower()] = value.strip()
+        row += 1
+    if row == len(lines):
+        raise MeasurementError(f"{path}: no variables (not an ascii raw file?)")
+    if "real" not in fields.get("flags", "").split():
+        raise MeasurementError(f"{path}: flags {fields.get('flags')!r}, expected real data")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no count of variables and points") from None
+
+    # VARIABLES
+    # Names may hold spaces, so the fields are split at tabs only.
+    names = []
+    for index in range(count):
+        row += 1
+        parts = lines[row].split("\t") if row < len(lines) else []
+        if len(parts) < 3 or parts[1].strip() != str(index):
+            raise MeasurementError(f"{path}:{row + 1}: expected variable {index}")
+        names.append(parts[2])
+    row += 1
+    if row >= len(lines) or lines[row].strip() != "Values:":
+        raise MeasurementError(f"{path}:{row + 1}: expected Values:")
+
+    # VALUES
+    # Each point starts with its index, then one value a line, one line per variable.
+    table = np.empty((count, points))
+    values = [line for line in lines[row + 1:] if line.strip()]
+    if len(values) != count * points:
+        raise MeasurementError(
+            f"{path}: {len(values)} values, {points} points of {count} variables need "
+            f"{count * points}")
+    for position, line in enumerate(values):
+        point, variable = divmod(position, count)
+        parts = line.split("\t")
+        if len(parts) != 2 or parts[0].strip() != (str(point) if variable == 0 else ""):
+            raise MeasurementError(f"{path}: value {variable} of point {point} is {line!r}")
+        table[variable, point] = _number(parts[1], f"{path}: {names[variable]} at point {point}")
+    return names, table

@@ -30,6 +30,7 @@ AVERAGE_PERIODS = 8
 STEP = 0.1e-9
 MOTIONAL_PER_TAIL = 17.0  # first guess of motional amplitude over master current, tt
 SETTLED_VOLTS = 0.5e-3  # largest change of the error between the last two windows
+SIGN_WINDOWS = 20  # windows of the same drift that still leave the error's sign
 RESTARTS = 2  # further runs from the last swing while the error still moves
 
 # SEARCH
@@ -54,6 +55,17 @@ TAIL_DRIFT_PCT = 1.0
 # ZC
 AC_SPAN = 0.4e6  # Hz, centred on f0
 AC_POINTS = 5
+
+# HELD TAIL OF OTHER BENCHES
+HELD_TAIL = re.compile(r"^\.param\s+tail_ua\s*=\s*(\S+)", re.MULTILINE)
+HELD_TAIL_TOLERANCE_PCT = 2.0
+
+# CORE NOISE
+# The sweep starts seven decades below f0, so that f0 lies on its grid.
+NOISE_START = resonator.F0 / 1e7
+NOISE_STOP = resonator.F0 * 10
+NOISE_POINTS = 10  # per decade
+PORT_FREQUENCY = 1e3  # Hz, coupling capacitors open
 
 DUMMY_MASTER = "sg13_hv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u"
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|no such vector",
@@ -249,6 +261,29 @@ ac lin {AC_POINTS} {number(low)} {number(high)}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(xp) v(xn)
+.endc
+.end
+""")
+
+
+def noise_deck(includes, supply, tail, data):
+    # sqrnoise keeps every density in V^2/Hz, so that a negative contribution stays
+    # visible instead of turning into nan. The ascii raw file keeps the contribution
+    # names that hold spaces.
+    return (deck_head("hodxo core noise at a held tail", includes, supply) + blocks(tail)
+            + resonator_pins() + pll_load() + f"""
+* TEST CURRENT INTO XP, OUT OF XN
+iac xn xp dc 0 ac 1
+
+.control
+ac lin 1 {number(PORT_FREQUENCY)} {number(PORT_FREQUENCY)}
+let port_ohm = real(v(xp)-v(xn))
+echo "port_ohm = $&port_ohm"
+set sqrnoise
+noise v(xp,xn) iac dec {NOISE_POINTS} {number(NOISE_START)} {number(NOISE_STOP)} 1
+setplot noise1
+set filetype=ascii
+write {data}
 .endc
 .end
 """)
@@ -493,7 +528,9 @@ def search_tail(evaluate, supply, clamp):
         ratio = nearest.motional / nearest.tail if nearest else MOTIONAL_PER_TAIL
         motional = ratio * tail
 
-        # A run that starts far from its own swing may need a second start.
+        # A run that starts far from its own swing may need a second start. A run
+        # far from the set-point that still drifts slowly is kept for its sign, since
+        # the hold capacitor creeps for long at 125 C and full clamp current.
         for _ in range(1 + RESTARTS):
             evaluation = evaluate(tail, motional)
             runs += 1
@@ -501,6 +538,8 @@ def search_tail(evaluate, supply, clamp):
                  f"{evaluation.error * 1e3:+.3f} mV, moved {evaluation.change * 1e3:+.3f} mV "
                  f"in the last window, motional {evaluation.motional * 1e6:.1f} uA")
             if abs(evaluation.change) <= SETTLED_VOLTS:
+                break
+            if SIGN_WINDOWS * abs(evaluation.change) <= abs(evaluation.error):
                 break
             motional = evaluation.motional
         else:
@@ -529,6 +568,17 @@ def search_tail(evaluate, supply, clamp):
         raise
     nearest = min(evaluations, key=lambda item: abs(item.tail - tail))
     return tail, nearest, runs
+
+
+def check_held_tail(deck, name, tail):
+    found = HELD_TAIL.search(deck)
+    if found is None:
+        raise MeasurementError(f"{name} states no .param tail_ua")
+    held = float(found.group(1)) * 1e-6
+    if abs(held - tail) > HELD_TAIL_TOLERANCE_PCT / 100 * tail:
+        raise MeasurementError(
+            f"the regulated tail is {tail * 1e6:.3f} uA, but {name} holds {held * 1e6:.3f} uA; "
+            f"set its tail_ua to {tail * 1e6:.2f}")
 
 
 def regulated_point(simulator, supply):

@@ -178,7 +178,7 @@ def test_search_restarts_an_unsettled_run_from_its_swing():
     def evaluate(tail, motional):
         evaluation = settled(tail, motional)
         if len(calls) == 1:
-            evaluation.change, evaluation.motional = 2e-3, 123e-6
+            evaluation.change, evaluation.motional = 10e-3, 123e-6
         return evaluation
 
     tail, _, runs = regulation.search_tail(evaluate, 3.0, 34e-6)
@@ -187,11 +187,41 @@ def test_search_restarts_an_unsettled_run_from_its_swing():
     assert runs == len(calls) == 4
 
 
-def test_search_on_an_unsettled_run_fails():
+def test_search_on_an_unsettled_run_near_the_set_point_fails():
+    # Both ends lie far enough from the set-point to keep their sign; the third run does not.
     calls = []
     with pytest.raises(MeasurementError, match="after 3 runs"):
         regulation.search_tail(fake_evaluate(17.5e-6, calls, change=2e-3), 3.0, 34e-6)
-    assert len(calls) == 1 + regulation.RESTARTS
+    assert len(calls) == 2 + 1 + regulation.RESTARTS
+
+
+def test_search_keeps_a_slowly_drifting_end_for_its_sign():
+    calls = []
+    drifting = fake_evaluate(17.5e-6, calls)
+
+    def evaluate(tail, motional):
+        evaluation = drifting(tail, motional)
+        if tail == pytest.approx(34e-6):
+            evaluation.change = evaluation.error / (regulation.SIGN_WINDOWS + 1)
+        return evaluation
+
+    tail, _, runs = regulation.search_tail(evaluate, 3.0, 34e-6)
+    assert tail == pytest.approx(17.5e-6, rel=1e-3)
+    assert [call[0] for call in calls].count(pytest.approx(34e-6)) == 1
+
+
+def test_search_restarts_an_end_that_drifts_fast():
+    calls = []
+    drifting = fake_evaluate(17.5e-6, calls)
+
+    def evaluate(tail, motional):
+        evaluation = drifting(tail, motional)
+        if tail == pytest.approx(34e-6):
+            evaluation.change = evaluation.error / (regulation.SIGN_WINDOWS - 1)
+        return evaluation
+
+    with pytest.raises(MeasurementError, match="after 3 runs"):
+        regulation.search_tail(evaluate, 3.0, 34e-6)
 
 
 # V-TO-I AND RAILS
@@ -277,3 +307,24 @@ def test_fatal_reason(text, code, reason):
 def test_supply_tag():
     assert regulation.supply_tag(3.0) == "3v0"
     assert regulation.supply_tag(3.6) == "3v6"
+
+
+# HELD TAIL OF OTHER BENCHES
+DUTY_TEXT = "* HELD REGULATED TAIL\n.param tail_ua = 20.09\nitail vdd itail {tail_ua*1e-6}\n"
+
+
+def test_held_tail_within_two_percent_passes():
+    regulation.check_held_tail(DUTY_TEXT, "duty.sp", 20.089e-6)
+    regulation.check_held_tail(DUTY_TEXT, "duty.sp", 20.09e-6 / 1.019)
+
+
+def test_held_tail_of_an_old_set_point_fails():
+    with pytest.raises(MeasurementError, match="set its tail_ua to 16.95"):
+        regulation.check_held_tail(DUTY_TEXT, "duty.sp", 16.95e-6)
+    with pytest.raises(MeasurementError, match="holds 20.090 uA"):
+        regulation.check_held_tail(DUTY_TEXT, "duty.sp", 20.09e-6 / 1.021)
+
+
+def test_held_tail_not_stated_fails():
+    with pytest.raises(MeasurementError, match="states no .param tail_ua"):
+        regulation.check_held_tail("itail vdd itail 22.5u\n", "duty.sp", 20e-6)

@@ -9,11 +9,11 @@ P = dict(
     wf="4u", lf="1u",
     wu="2u", lu="4u",
     rcm_l="50.6e-6", ccm="36.5e-6", chold="36.5e-6",
-    rset_l="63.6e-6", rref_l="96.5e-6",
+    rset_w="1e-6", rset_l="12.8e-6", rref_l="300e-6",
     m_diode=5, m_sig=2, m_sink=7,
     ota_mbias=10, wp="2u", lp="4u", win="10u", lin="1u", rota_l="210e-6", wl="2u", ll="10u", ccomp="115.5e-6",
     wst="40u", lst="1u", rst_l="38.4e-6",
-    rset_note="Rset 16.5k, retune by l",
+    rset_note="18.3k rhigh, its TC offsets ibset's",
 )
 
 
@@ -30,12 +30,12 @@ def peakdet(p):
     s.res("rhigh", "RSENSEN", 250, 500, "dn", "vcm", "0.5e-6", p["rcm_l"])
     s.cap("CSENSE", 500, 500, "vcm", "vss", p["ccm"], p["ccm"], note="2 pF, 1 MHz pole")
     s.mos("n", "MREPLICA", 750, 500, "vdd", "vcm", "replica", "vss", p["wf"], p["lf"], note="1 uA/um, one conducting follower")
-    s.res("rppd", "RSET", 1000, 500, "ibset", "replica", "1e-6", p["rset_l"], note=p["rset_note"])
+    s.res("rhigh", "RSET", 1000, 500, "ibset", "replica", p["rset_w"], p["rset_l"], note=p["rset_note"])
     s.mos("n", "MSINK", 1250, 500, "replica", "bias", "vss", "vss", p["wu"], p["lu"], m=p["m_sink"], note="14 uA, replica plus ibset")
     s.note(0, 620, "The set-point level sits on the ibset pin, so only gates may load it.")
 
     s.note(-400, 650, "BIAS")
-    s.res("rppd", "RLIFT", 0, 800, "ibdet", "bias", "1e-6", p["rref_l"], note="25k lifts vref to about 1.13 V")
+    s.res("rppd", "RLIFT", 0, 800, "ibdet", "bias", "1e-6", p["rref_l"], note="77.6k lifts vref to about 1.65 V")
     s.mos("n", "MDIODE", 250, 800, "bias", "bias", "vss", "vss", p["wu"], p["lu"], m=p["m_diode"], note="2 uA per unit")
     s.write("hodxo_peakdet")
     symbol("hodxo_peakdet", PEAKDET)
@@ -76,7 +76,7 @@ def ampctl(p):
     s.mos("p", "MCTL", 500, 500, "itail", "vctl", "ctlsource", "iclamp", p["wst"], p["lst"], note="wells on iclamp")
     s.mos("p", "MREF", 750, 500, "vss", "ibdet", "refsource", "iclamp", p["wst"], p["lst"], note="gate on vref")
     s.note(0, 620, "A discharged CCOMP holds vctl low and steers all of iclamp into itail.")
-    s.note(0, 640, "The vref gate sits on the ibdet pin, about 1.1 V above vss.")
+    s.note(0, 640, "The vref gate sits on the ibdet pin, about 1.65 V above vss, over the master drop.")
     s.write("hodxo_ampctl")
     symbol("hodxo_ampctl", AMPCTL)
 

@@ -112,5 +112,5 @@ N 770 500 790 500 {lab=iclamp}
 C {devices/lab_pin.sym} 790 500 2 0 {name=l25 lab=iclamp}
 T {gate on vref} 690 580 0 0 0.2 0.2 {}
 T {A discharged CCOMP holds vctl low and steers all of iclamp into itail.} 0 620 0 0 0.2 0.2 {}
-T {The vref gate sits on the ibdet pin, about 1.1 V above vss.} 0 640 0 0 0.2 0.2 {}
+T {The vref gate sits on the ibdet pin, about 1.65 V above vss, over the master drop.} 0 640 0 0 0.2 0.2 {}
 T {Typed out by ampctl_sheets.py. Edit the script, not this sheet.} -400 -100 0 0 0.2 0.2 {}

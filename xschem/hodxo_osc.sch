@@ -16,8 +16,10 @@ T {LOADS} 0 260 0 0 0.4 0.4 {}
 T {same rppd as the bias reference, so gm RL tracks;
 RL CL above the multivibrator bound 2 Cp (k RL - 1/gm)} 0 280 0 0 0.2 0.2 {}
 T {TAILS} 0 560 0 0 0.4 0.4 {}
-T {x20 of itail each; long L for
-headroom and output resistance} 0 580 0 0 0.2 0.2 {}
+T {x20 of itail each; L 1u, the pair's 1.8 V of Vds pays for degeneration} 0 580 0 0 0.2 0.2 {}
+T {917 ohm under each sink, 18.3k under the master:
+the sink noise falls towards 4kT/Rs, a quarter of the core EMF at most} 0 780 0 0 0.2 0.2 {}
+T {the master drop lifts itail about 0.5 V, so vref sits near 1.65 V} 0 940 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -240 0 1 {name=p3 lab=xp}
@@ -186,7 +188,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {lab_pin.sym} 60 670 0 1 {name=l32 lab=xp}
 C {lab_pin.sym} 20 700 0 0 {name=l33 lab=tg}
-C {lab_pin.sym} 60 730 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 60 730 0 1 {name=l34 lab=sinkp}
 C {lab_pin.sym} 60 700 0 1 {name=l35 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4
 l=1u
@@ -203,7 +205,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {lab_pin.sym} 220 670 0 1 {name=l36 lab=xn}
 C {lab_pin.sym} 180 700 0 0 {name=l37 lab=tg}
-C {lab_pin.sym} 220 730 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 220 730 0 1 {name=l38 lab=sinkn}
 C {lab_pin.sym} 220 700 0 1 {name=l39 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 700 0 0 {name=M5
 l=1u
@@ -220,7 +222,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {lab_pin.sym} 380 670 0 1 {name=l40 lab=itail}
 C {lab_pin.sym} 340 700 0 0 {name=l41 lab=itail}
-C {lab_pin.sym} 380 730 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 380 730 0 1 {name=l42 lab=master}
 C {lab_pin.sym} 380 700 0 1 {name=l43 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 700 0 0 {name=R7
 w=1e-6
@@ -242,3 +244,36 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 670 0 1 {name=l46 lab=tg}
 C {lab_pin.sym} 620 730 0 1 {name=l47 lab=vss}
+C {sg13g2_pr/rppd.sym} 40 860 0 0 {name=R8
+w=4e-6
+l=13.86e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 40 830 0 1 {name=l48 lab=sinkp}
+C {lab_pin.sym} 40 890 0 1 {name=l49 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 860 0 0 {name=R9
+w=4e-6
+l=13.86e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 830 0 1 {name=l50 lab=sinkn}
+C {lab_pin.sym} 200 890 0 1 {name=l51 lab=vss}
+C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R10
+w=1e-6
+l=70.7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 360 830 0 1 {name=l52 lab=master}
+C {lab_pin.sym} 360 890 0 1 {name=l53 lab=vss}

@@ -142,21 +142,21 @@ C {devices/lab_pin.sym} 710 500 0 0 {name=l23 lab=vcm}
 N 770 500 790 500 {lab=vss}
 C {devices/lab_pin.sym} 790 500 2 0 {name=l24 lab=vss}
 T {1 uA/um, one conducting follower} 690 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=RSET
+C {sg13g2_pr/rhigh.sym} 1000 500 0 0 {name=RSET
 w=1e-6
-l=63.6e-6
-model=rppd
+l=12.8e-6
+model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16.51k
+value=18.29k
 }
 N 1000 470 1000 450 {lab=ibset}
 C {devices/lab_pin.sym} 1000 450 0 0 {name=l25 lab=ibset}
 N 1000 530 1000 550 {lab=replica}
 C {devices/lab_pin.sym} 1000 550 0 0 {name=l26 lab=replica}
-T {Rset 16.5k, retune by l} 940 580 0 0 0.2 0.2 {}
+T {18.3k rhigh, its TC offsets ibset's} 940 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 500 0 0 {name=MSINK
 l=4u
 w=2u
@@ -180,19 +180,19 @@ T {The set-point level sits on the ibset pin, so only gates may load it.} 0 620 
 T {BIAS} -400 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RLIFT
 w=1e-6
-l=96.5e-6
+l=300e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=25.01k
+value=77.6k
 }
 N 0 770 0 750 {lab=ibdet}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l31 lab=ibdet}
 N 0 830 0 850 {lab=bias}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l32 lab=bias}
-T {25k lifts vref to about 1.13 V} -60 880 0 0 0.2 0.2 {}
+T {77.6k lifts vref to about 1.65 V} -60 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 800 0 0 {name=MDIODE
 l=4u
 w=2u

@@ -3,7 +3,7 @@ hodxo
 
 hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radio chip. It runs an off-chip AlN-on-silicon MEMS resonator in series resonance between the sources of a cross-coupled NMOS pair. It is built in IHP SG13G2 with sg13_hv devices, for a 3.0 to 3.6 V supply over -40 to 125 C.
 
-Every current that decides the core's behaviour comes from one constant-gm reference, built with the same rppd as the drain loads. The start-up tail is clamped to a fixed multiple of that current, the amplitude set-point is made by it across an rppd, and the pair's gate bias hangs a fixed drop below vdd. gm RL then tracks over process and temperature, and a supply step lands on the tail sinks rather than on the pair.
+Every current that decides the core's behaviour comes from one constant-gm reference, built with the same rppd as the drain loads. The start-up tail is clamped to a fixed multiple of that current, the amplitude set-point is made by it across an rhigh, and the pair's gate bias hangs a fixed drop below vdd. gm RL then tracks over process and temperature, and a supply step lands on the tail sinks rather than on the pair.
 
 ```
             vdd
@@ -22,7 +22,7 @@ Every current that decides the core's behaviour comes from one constant-gm refer
                    peak detector, OTA, PMOS steering --> itail (tail master)
 ```
 
-At power-up the detector sees no swing and the OTA output sits low. The PMOS steering pair then sends the whole clamp current iclamp into the tail master, and each tail sink carries 20 times that current. The oscillation grows until the detected drain swing equals the set-point, made by ibset across a replica rppd. The OTA then leaves its rail and steers part of iclamp away, and the tail settles near half of its start-up value.
+At power-up the detector sees no swing and the OTA output sits low. The PMOS steering pair then sends the whole clamp current iclamp into the tail master, and each tail sink carries 20 times that current. The oscillation grows until the detected drain swing equals the set-point, made by ibset across an rhigh above the detector's replica. The OTA then leaves its rail and steers part of iclamp away, and the tail settles near half of its start-up value.
 
 ## Ports
 
@@ -37,7 +37,7 @@ At power-up the detector sees no swing and the OTA output sits low. The PMOS ste
 | Cell | Form | Contents |
 |---|---|---|
 | hodxo_bias | xschem | constant-gm beta multiplier with an rppd and its start-up circuit, cascoded output mirrors (iclamp, ibset, ibsq, ibota, ibdet), vgb near vdd - 1.45 V |
-| hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail |
+| hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail over 917 ohm of rppd each |
 | hodxo_squarer | xschem | AC-coupled differential-to-CMOS stage and output driver |
 | hodxo_peakdet, hodxo_ota, hodxo_ampctl | xschem, typed out by xschem/ampctl_sheets.py | source-follower peak detector and replica, five-transistor OTA with 20 pF compensation, PMOS steering V-to-I with the clamp |
 | hodxo_core | SPICE | hodxo_osc and hodxo_squarer with wire loads |
@@ -72,22 +72,31 @@ Rows still open stand in signoff/pending with the figure reached and the cause. 
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
+## Phase-noise estimate
+
+ngspice has no periodic noise analysis, so phase_noise is a model estimate fed by .noise on the schematic. The phasenoise bench finds the regulated tail at the corner's own supply, as power does, holds the tail master there and runs .noise of hodxo_core with the squarer and the PLL input load in place. The output is the open-circuit noise EMF across xp-xn. The model is the zero-order Leeson form of "Integrated Circuits for Communication", lecture "MEMS Reference Oscillators", section "Zero'th Order Leeson Model":
+
+    L(df) = 10 log10[2kT(1 + F)/Po (1 + (f0/(2 QL df))^2) (1 + fc/df)]
+
+| Term | Taken from |
+|---|---|
+| F | core EMF at f0 over 4kTRm, Rm = 200 ohm; it holds every source of the core, the body noise of the poly resistors too |
+| Po | Im^2 Rm/2, with Im the regulated motional current (amplitude) of the held-tail search |
+| QL | Q Rm/(Rm + 2/gm) with Q = 2000, from "RF MEMS Reference Oscillators Platform for Wireless Communications", equation 3.14; gm comes from the port resistance at 1 kHz, which is 2/gm |
+| fc | fit of W(1 + fc/f) to the EMF below 30 kHz |
+
+The kTF/(2Po) floor of the same thesis, equations 1.1 and 1.2, reads 6 dB lower and is not used. Because F already counts every source of the core against Rm, the lecture's Rtot/Rx factor is not applied again. The bench prints F, Po, QL, fc, the regulated tail and the three largest shares of the EMF, and its log names the devices behind those shares.
+
 ## Set-up and test
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ```
-python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]"
 make
-```
-
-The first command installs the hodxo Python package with numpy, scipy and pytest in a virtual environment, and the second builds the netlists from the schematics. The test command is
-
-```
 make test
 ```
 
-which runs pytest and then the whole `signoff run signoff/hodxo.toml`. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while working. .ci/run does all of this in a fresh virtual environment.
+The first command creates the virtual environment build/venv with the hodxo Python package, numpy, scipy and pytest where it is missing, and builds the netlists from the schematics. The second runs pytest and then the whole `signoff run signoff/hodxo.toml`. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while working. .ci/run installs the system packages and then calls exactly these two commands.
 
 ## Notes on the benches
 
