@@ -13,7 +13,7 @@ P = dict(
     m_diode=5, m_sig=2, m_sink=7,
     ota_mbias=10, wp="2u", lp="4u", win="10u", lin="1u", rota_l="210e-6", wl="2u", ll="10u", ccomp="115.5e-6",
     wst="40u", lst="1u", rst_l="38.4e-6",
-    rset_note="18.3k rhigh, its TC offsets ibset's",
+    rset_note="18.3k rhigh, evens the carrier over corners",
 )
 
 

@@ -17,9 +17,10 @@ T {same rppd as the bias reference, so gm RL tracks;
 RL CL above the multivibrator bound 2 Cp (k RL - 1/gm)} 0 280 0 0 0.2 0.2 {}
 T {TAILS} 0 560 0 0 0.4 0.4 {}
 T {x20 of itail each; L 1u, the pair's 1.8 V of Vds pays for degeneration} 0 580 0 0 0.2 0.2 {}
-T {917 ohm under each sink, 18.3k under the master:
-the sink noise falls towards 4kT/Rs, a quarter of the core EMF at most} 0 780 0 0 0.2 0.2 {}
-T {the master drop lifts itail about 0.5 V, so vref sits near 1.65 V} 0 940 0 0 0.2 0.2 {}
+T {600 ohm under each sink, 12k under the master:
+gm Rs near 2 cuts the sink noise; more drop leaves
+the sinks in triode at ss, 3.0 V, 125 C and spoils pushing} 0 780 0 0 0.2 0.2 {}
+T {the master drop lifts itail about 0.3 V, so vref sits near 1.65 V} 0 940 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -240 0 1 {name=p3 lab=xp}
@@ -246,7 +247,7 @@ C {lab_pin.sym} 620 670 0 1 {name=l46 lab=tg}
 C {lab_pin.sym} 620 730 0 1 {name=l47 lab=vss}
 C {sg13g2_pr/rppd.sym} 40 860 0 0 {name=R8
 w=4e-6
-l=13.86e-6
+l=9.07e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -257,7 +258,7 @@ C {lab_pin.sym} 40 830 0 1 {name=l48 lab=sinkp}
 C {lab_pin.sym} 40 890 0 1 {name=l49 lab=vss}
 C {sg13g2_pr/rppd.sym} 200 860 0 0 {name=R9
 w=4e-6
-l=13.86e-6
+l=9.07e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -268,7 +269,7 @@ C {lab_pin.sym} 200 830 0 1 {name=l50 lab=sinkn}
 C {lab_pin.sym} 200 890 0 1 {name=l51 lab=vss}
 C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R10
 w=1e-6
-l=70.7e-6
+l=46.3e-6
 model=rppd
 body=vss
 spiceprefix=X

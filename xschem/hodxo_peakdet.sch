@@ -156,7 +156,7 @@ N 1000 470 1000 450 {lab=ibset}
 C {devices/lab_pin.sym} 1000 450 0 0 {name=l25 lab=ibset}
 N 1000 530 1000 550 {lab=replica}
 C {devices/lab_pin.sym} 1000 550 0 0 {name=l26 lab=replica}
-T {18.3k rhigh, its TC offsets ibset's} 940 580 0 0 0.2 0.2 {}
+T {18.3k rhigh, evens the carrier over corners} 940 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 500 0 0 {name=MSINK
 l=4u
 w=2u

@@ -37,7 +37,7 @@ At power-up the detector sees no swing and the OTA output sits low. The PMOS ste
 | Cell | Form | Contents |
 |---|---|---|
 | hodxo_bias | xschem | constant-gm beta multiplier with an rppd and its start-up circuit, cascoded output mirrors (iclamp, ibset, ibsq, ibota, ibdet), vgb near vdd - 1.45 V |
-| hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail over 917 ohm of rppd each |
+| hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail over 600 ohm of rppd each |
 | hodxo_squarer | xschem | AC-coupled differential-to-CMOS stage and output driver |
 | hodxo_peakdet, hodxo_ota, hodxo_ampctl | xschem, typed out by xschem/ampctl_sheets.py | source-follower peak detector and replica, five-transistor OTA with 20 pF compensation, PMOS steering V-to-I with the clamp |
 | hodxo_core | SPICE | hodxo_osc and hodxo_squarer with wire loads |
