@@ -21,7 +21,7 @@ Findings of the first review
      - A start-up tail of 2 x 350 uA with gm 3 to 5 mS, bounded by nothing built, gives no RL, CL and k with a loop gain of 3 at ss_hot and a stable kick at ff_cold.
      - Serious
      - The start-up tail is iclamp from the constant-gm reference, mirrored x20 into each tail, and the pair runs at the multiplier's current density with the same rppd as RL, so gm RL tracks.
-     - loopgain and kick, tail from hodxo_ampctl at zero swing, printed. At tt the tail master gets 33.78 uA, the loop gain is 4.49 and the kick decays by 74 dB. The corners of the README's run give at least 4.14 and 68.6 dB.
+     - loopgain and kick, tail from hodxo_ampctl at zero swing, printed. At tt the tail master gets 33.78 uA, the loop gain is 4.41 and the kick decays by 73.8 dB. The corners of the README's run give at least 4.04 and 68.6 dB.
    * - D2
      - At a regulated 2 x 200 uA the motional current and Po are too small, and the noise floor lies above -135 dBc/Hz.
      - Serious
@@ -30,18 +30,18 @@ Findings of the first review
    * - D3
      - A set-point that moves as 1/(mu R) while the clamp does not leaves no regulated point at 125 C.
      - Serious
-     - Set-point (ibset across an rppd) and clamp (iclamp) both come from the one constant-gm current.
-     - pushing and power fail when no regulated point exists and print the OTA output. Every locked corner regulates, with the OTA output between 1.06 and 1.16 V.
+     - Set-point (ibset across a resistor) and clamp (iclamp) both come from the one constant-gm current.
+     - pushing and power fail when no regulated point exists and print the OTA output. Every locked corner regulates at both supplies, with the OTA output between 1.19 and 1.75 V. The set-point is now ibset across an rhigh (S1), and a regulated point also exists at ff, 125 C (crossings below).
    * - D4
      - With vgb on vss, the pair's Vds moves 0.6 V from 3.0 to 3.6 V and moves Zc by 15 to 48 ppm.
      - Serious
      - vgb hangs 1.45 V below vdd in hodxo_bias, so the step falls on the tail sinks.
-     - pushing prints the pair's Vds at both supplies, 1.817 V and 1.821 V at tt, with 0.65 ppm of pushing.
+     - pushing prints the pair's Vds at both supplies, 1.787 V and 1.792 V at tt, with 2.20 ppm of pushing. The most is 4.05 ppm at ss_hot, after the tail degeneration was cut so that the sinks stay saturated at 3.0 V (doc/failure-pushing-sink-triode.md).
    * - D5
      - A whole-macro power run from a supply ramp cannot settle the amplitude loop in CI.
      - Serious
      - power is a command bench. It finds the regulated tail, starts the whole macro by .ic there and checks that the tail holds within 1% over 10 us.
-     - power at tt draws 3.41 mW with the tail within 0.14% over the last 5 us, in 331 s of the README's run.
+     - power at tt draws 3.72 mW with the tail within 0.16% over the last 5 us, in 581 s of the README's run with every core busy.
    * - D6
      - Growth measured on the pin swing lets a growing 213 MHz mode pass.
      - Moderate
@@ -56,12 +56,40 @@ Findings of the first review
      - An Im(Zc) of 1568 ohm pulls the de-Qed system run to 69.5 MHz.
      - Moderate
      - Im(Zc) at most 1000 ohm at the regulated tail.
-     - loopgain prints Im(Zc), 461 ohm at tt and 677 ohm at ss_hot at the start-up tail. pushing gives 626 ohm at the regulated tail at tt, and system runs at 74.42 MHz at tt.
+     - loopgain prints Im(Zc), 455 ohm at tt and 777 ohm at ss_hot at the start-up tail. pushing gives 582 ohm at the regulated tail at tt and 796 ohm at ss_hot, and system runs at 74.41 MHz at tt.
    * - D9
      - rppd and cmim at opposite corners cut the stability margin at ff to 5.8%.
      - Moderate
      - Both splits join the crossings run outside CI.
-     - The crossings below: loopgain, kick, startup, biasstart and phasenoise at ff_cold and ss_hot with the rppd and cmim corners split both ways. Every row is met, the least loop gain is 3.95 at ff_cold with cmim at wcs.
+     - The crossings below: loopgain, kick, startup, biasstart and phasenoise at ff_cold and ss_hot with the rppd and cmim corners split both ways. Every row is met, and the least loop gain of the split cases is 3.95 at ff_cold with cmim at wcs.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Result
+     - Fix
+     - Covered by
+   * - R1
+     - With the pair's bulk on the substrate, VSB rises about 0.5 V from 3.0 to 3.6 V, so Vth and Zc move with the supply.
+     - Held in part
+     - The pair sits in its own isolated p-well (isolbox), tied to xp and xn through two equal 54 kohm rhigh resistors, so VSB stays near zero.
+     - AC runs of hodxo_osc alone at tt, tail held at 33.75 uA, vgb from a bench source at vdd - 1.4 V (made for this case, decks not kept). With the well on the sources Im(Zc) moves 4.4 ohm from 3.3 to 3.6 V. With the bulk on vss it moves 8.2 ohm and no operating point is found at 3.0 V. The loop gain rises rather than falls with the bulk on vss (5.24 against 4.61 at 3.3 V), so that half of the case did not hold. pushing covers the fixed core at every corner.
+   * - R2
+     - A pushing bench that searches the regulated tail once and uses it at both supplies hides the set-point's own supply dependence.
+     - Held
+     - pushing searches the regulated tail separately at 3.0 and 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply and that supply's vgb, to 0.1%.
+     - pushing prints the tail at both supplies. At tt it is 20.41 uA at 3.0 V and 19.86 uA at 3.6 V, so the set-point does move with the supply, while pushing stays at 2.20 ppm.
+   * - R3
+     - A discharged compensation capacitor with an NMOS V-to-I holds the tail off for tens of microseconds at power-up.
+     - Held for the plan
+     - The V-to-I is a PMOS steering pair fed by iclamp, so a low OTA output steers all of iclamp into itail. The slewing time of the OTA goes into the startup_time model.
+     - system prints the OTA output 2 us after the ramp starts, 0.012 to 0.022 V at the four corners, so the whole clamp current flows. The startup_time model is not built yet and is listed as open.
 
 Findings on the first cut
 -------------------------
@@ -81,12 +109,12 @@ The first cut was reviewed once it met every transistor row, with the tail held 
      - With the tail at its regulated current, 1 + F is 17.3 at tt and 21.2 at ss_cold, and Po falls from 8.8 to 4.7 uW, so phase_noise is about -137 dBc/Hz at tt and -134 dBc/Hz at ss_cold against -135. The tail sinks give half of the EMF at tt.
      - Serious
      - Each tail sink gets 600 ohm of rppd degeneration (12 kohm under the master, so the mirror ratio holds). The set-point resistor becomes an rhigh of 18.3 kohm, which raises the carrier and evens it out over corners, and RLIFT rises to 77.6 kohm to keep the V-to-I in range.
-     - phasenoise at every corner: PN_FIGURES
+     - phasenoise at every corner of the README's run: -140.11, -138.68, -140.30 and -141.16 dBc/Hz at tt, ss_hot, ss_cold and ff_cold, with 1 + F from 9.8 to 13.3 and Po from 9.96 to 13.17 uW. The tail sinks no longer rank among the three largest contributors. The fault short_set_point (RSET drawn 7.5 um long) fails the row at ss_hot.
    * - S2
      - duty holds the tail at 22.5 uA, a point that the circuit never reaches.
      - Moderate
-     - duty states the regulated tail of tt (20.09 uA) in a .param, prints it as tail_ua at every corner and sample, and power at tt fails when the regulated tail it finds lies more than 2% from the stated value.
-     - duty at every corner and sample; power at tt finds 20.089 uA. tests/test_regulation.py covers the comparison.
+     - duty states the regulated tail of tt (20.12 uA) in a .param, prints it as tail_ua at every corner and sample, and power at tt fails when the regulated tail it finds lies more than 2% from the stated value.
+     - duty at every corner and sample; power at tt finds 20.115 uA. tests/test_regulation.py covers the comparison.
    * - S3
      - No transistor run shows the amplitude loop taking over after power-up, and the OTA slews for some 45 us from a discharged compensation capacitor.
      - Moderate
@@ -101,7 +129,7 @@ The first cut was reviewed once it met every transistor row, with the tail held 
 Crossings
 ---------
 
-The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and move rppd and cmim together. We ran the shortest benches once, outside CI, at the crossings below, with the final sizes. signoff/crossings.toml includes signoff/hodxo.toml and adds these corners, so each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``.
+The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and move rppd and cmim together. We ran the shortest benches once, outside CI, at the crossings below, with the final sizes (600 ohm under each tail sink), on 2026-12-25 from 02:57 UTC. An earlier pass with 917 ohm under each sink also met every row. signoff/crossings.toml includes signoff/hodxo.toml and adds these corners, so each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``.
 
 .. list-table::
    :header-rows: 1
@@ -140,54 +168,54 @@ The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and mo
      - phase_noise (dBc/Hz)
      - phase_noise_1k (dBc/Hz)
    * - ff_hot_3v0
-     - 4.93
-     - -101.3
-     - 6.2e-6
-     - 65.2
+     - 3.92
+     - -91.1
+     - 3.8e-6
+     - 71.0
      - 24.68
-     - -139.79
-     - -102.60
+     - -139.60
+     - -102.37
    * - ss_cold_3v6
      - 4.81
      - -68.6
-     - 7.9e-6
-     - 62.2
+     - 1.0e-5
+     - 62.1
      - 12.51
-     - -140.55
-     - -106.25
+     - -140.21
+     - -105.89
    * - ff_cold_res_wcs
      - 4.97
      - -71.0
-     - 2.2e-6
+     - 2.9e-6
      - 61.4
      - 12.09
-     - -140.04
-     - -105.88
+     - -139.72
+     - -105.54
    * - ff_cold_cap_wcs
      - 3.95
      - -74.4
-     - 5.8e-7
+     - 7.3e-7
      - 67.8
      - 16.00
-     - -141.48
-     - -106.44
+     - -141.21
+     - -106.15
    * - ss_hot_res_bcs
-     - 5.16
-     - -103.9
-     - 4.4e-6
-     - 60.2
+     - 5.35
+     - -103.2
+     - 4.5e-6
+     - 61.5
      - 25.61
-     - -139.98
-     - -102.56
+     - -139.93
+     - -102.44
    * - ss_hot_cap_bcs
-     - 7.37
-     - -84.4
-     - 2.9e-6
-     - 52.5
+     - 5.39
+     - -77.6
+     - 1.9e-5
+     - 62.7
      - 19.28
-     - -138.54
-     - -102.26
+     - -138.39
+     - -102.06
 
-Every row is met at every crossing, so nothing needed mending and no crossing stands in signoff/pending. The least phase-noise margin is at ss_hot with cmim at bcs, where 1 + F is 12.3 and Po 12.1 uW. phase_noise_1k is missed at every crossing as at the locked corners. It is a stretch row and is printed, not met.
+Every row is met at every crossing, so nothing needed mending and no crossing stands in signoff/pending. The least phase-noise margin is at ss_hot with cmim at bcs, where 1 + F is 12.9 and Po 12.3 uW. The least loop gain is 3.92 at ff_hot_3v0. phase_noise_1k is missed at every crossing as at the locked corners. It is a stretch row and is printed, not met.
 
-pushing at ff_hot_3v0 (ff, 125 C, the bench sets 3.0 V and 3.6 V itself) checks review finding D3 at the hot fast crossing. A regulated point exists at both supplies: the tail master settles at 20.36 uA at 3.0 V and 19.87 uA at 3.6 V, with the OTA output at 1.90 V and 2.10 V, and pushing is 1.85 ppm.
+pushing at ff_hot_3v0 (ff, 125 C, the bench sets 3.0 V and 3.6 V itself) checks review finding D3 at the hot fast crossing. A regulated point exists at both supplies: the tail master settles at 20.39 uA at 3.0 V and 19.84 uA at 3.6 V, with the OTA output at 1.90 V and 2.10 V, and pushing is 1.96 ppm.

@@ -47,28 +47,39 @@ The three ampctl sheets are generated: xschem/ampctl_sheets.py writes them with 
 
 ## Results
 
-All figures are on the schematic, from the whole `signoff run signoff/hodxo.toml` of 2026-12-24, started 23:15 UTC (11 min on 8 cores). The core is not drawn yet, so no figure comes from an extracted layout, and no row comes from the model yet.
+All figures are on the schematic, from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 02:34 UTC (22 min for `make` and `make test` on 8 cores). The core is not drawn yet, so no figure comes from an extracted layout. phase_noise and phase_noise_1k are model estimates fed by .noise on the schematic (see the next section). The other rows of the model are not built yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| loop_gain, start-up tail | at least 2.5 | 4.49 | 4.49 | 4.88 | 4.14 | met |
-| Im(Zc), start-up tail (ohm) | | 461 | 677 | 641 | 309 | printed |
-| start-up tail from hodxo_ampctl (uA, master) | | 33.78 | 38.51 | 24.97 | 31.99 | printed |
-| kick_decay (dB in 1 us) | at most -20 | -74.1 | -71.4 | -68.6 | -79.6 | met |
-| kick_latch (mV) | at most 10 | 1.2e-5 | 2.8e-6 | 3.3e-5 | 9.9e-7 | met |
-| startup_growth (dB in 2 us) | at least 40 | 66.3 | 66.7 | 61.8 | 67.4 | met |
-| duty (%) | 45 to 55 | 49.99 | 49.72 | 49.95 | 50.22 | met |
-| duty_mismatch, 20 samples at tt (%) | 45 to 55 | 49.02 to 51.50 | | | | met |
-| pushing, 3.0 to 3.6 V (ppm) | at most 20 | 0.65 | 3.07 | 0.18 | 1.59 | met |
-| power, regulated (mW) | at most 6 | 3.41 | | | | met |
-| function_typ, function (MHz) | 69.12 to 84.48 | 74.42 | 73.88 | 73.70 | 74.99 | met |
+| loop_gain, start-up tail | at least 2.5 | 4.41 | 4.91 | 4.82 | 4.04 | met |
+| Im(Zc), start-up tail (ohm) | | 455 | 777 | 624 | 310 | printed |
+| start-up tail from hodxo_ampctl (uA, master) | | 33.78 | 38.57 | 24.97 | 31.99 | printed |
+| kick_decay (dB in 1 us) | at most -20 | -73.8 | -72.5 | -68.6 | -79.2 | met |
+| kick_latch (mV) | at most 10 | 6.8e-6 | 3.1e-5 | 1.2e-5 | 2.2e-7 | met |
+| startup_growth (dB in 2 us) | at least 40 | 66.4 | 64.1 | 62.0 | 67.3 | met |
+| duty, tail held at 20.12 uA (%) | 45 to 55 | 49.99 | 49.73 | 49.95 | 50.22 | met |
+| duty_mismatch, 20 samples at tt (%) | 45 to 55 | 48.60 to 50.64 | | | | met |
+| pushing, 3.0 to 3.6 V (ppm) | at most 20 | 2.20 | 4.05 | 0.94 | 2.61 | met |
+| power, regulated (mW) | at most 6 | 3.72 | | | | met |
+| function_typ, function (MHz) | 69.12 to 84.48 | 74.41 | 73.67 | 73.70 | 74.97 | met |
 | bias_start (uA) | at least 5 | 16.89 | 19.28 | 12.48 | 16.00 | met |
-| phase_noise, amp_loop_pm, amp_loop_overshoot, model_agreement | | | | | | not built, pending |
-| phase_noise_1k, startup_time (stretch) | | | | | | not built |
+| phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | -140.11 | -138.68 | -140.30 | -141.16 | met |
+| regulated tail at the corner's supply (uA, master) | | 20.12 | 23.68 | 20.55 | 16.93 | printed |
+| 1 + F | | 11.43 | 13.09 | 13.28 | 9.83 | printed |
+| Po (uW) | | 11.81 | 13.17 | 10.90 | 9.96 | printed |
+| QL | | 854 | 808 | 902 | 876 | printed |
+| flicker corner fc (Hz) | | 1071 | 1250 | 765 | 1075 | printed |
+| phase_noise_1k, stretch (dBc/Hz) | at most -110 | -104.74 | -102.55 | -106.00 | -105.96 | missed, printed |
+| amp_loop_pm, amp_loop_overshoot, model_agreement | | | | | | not built, pending |
+| startup_time (stretch) | | | | | | not built |
 
-The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 17.52 uA at 3.0 V and 16.44 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.11 V and 1.16 V and the pair's Vds at 1.817 V and 1.821 V. The regulated tail thus moves 6% with the supply, far more than the 0.3% budgeted for pushing, yet Im(Zc) moves only 0.5 ohm while the pair's Vds holds within 4 mV. The whole macro started at the regulated point draws 3.41 mW at tt and holds its tail within 0.14% over the last 5 us of a 10 us run.
+The drain loads R5 and R6 give 21 to 23% of the core EMF at f0 each and the pair transistor next 13 to 16%, at every corner. The poly bodies of all resistors give 62 to 67% of it. The tail sinks, half of the EMF in the first cut, no longer rank among the three largest contributors (doc/failure-core-phase-noise.md). The least margin is 3.7 dB at ss_hot.
 
-Rows still open stand in signoff/pending with the figure reached and the cause. The open parts are the drawn core, the Python model with its phase-noise, amplitude-loop, start-up and agreement benches, the datasheet and the planted faults.
+The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 20.41 uA at 3.0 V and 19.86 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.52 V and 1.55 V and the pair's Vds at 1.787 V and 1.792 V. The regulated tail moves 3% with the supply, while Im(Zc) moves 1.8 ohm. The whole macro started at the regulated point draws 3.72 mW at tt and holds its tail within 0.16% over the last 5 us of a 10 us run.
+
+phase_noise_1k misses its stretch bound by 4.0 to 7.5 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 850 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
+
+The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, and met every row there (doc/design_review.rst, section Crossings). Rows still open stand in signoff/pending with the cause. The open parts are the drawn core, the rest of the Python model with its amplitude-loop, start-up and agreement benches, the datasheet and the layout fault. Both circuit faults of signoff/hodxo.toml are caught in the same run: ota_inputs_swapped fails loop_gain and short_set_point fails phase_noise.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
@@ -101,24 +112,26 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 ## Notes on the benches
 
 - Every MOS, in the macro and in the benches, carries its junction areas and perimeters, worked out from w and ng with 0.34 um of diffusion at the ends and 0.38 um between fingers.
-- pushing and power are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, and power at 3.3 V.
+- pushing, power and phasenoise are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, power at 3.3 V and phasenoise at the corner's own supply. A run far from the set-point that still drifts slowly is kept for the sign of its error only.
+- duty holds the tail master at the regulated tail of tt, stated as tail_ua in benches/duty.sp. power at tt fails when the tail it finds lies more than 2% from that value, so the deck follows every change of the set-point.
 - The supply ramp of the system bench is fed through 1 ohm, and the two pads differ by 10 fF so that the ramp gives the differential seed that noise gives in silicon.
 
 ## Bench times
 
-Wall-clock time of each run in the whole `signoff run` named above, with all eight cores busy:
+Wall-clock time of each run in the whole `signoff run` named above, with all eight cores busy, against the plan's budget:
 
 | Bench | Time per corner | Budget |
 |---|---|---|
-| loopgain | under 1 s | 10 s |
-| kick | 15 to 16 s | 60 s |
-| startup | 61 to 68 s | 60 s |
-| duty | 76 to 82 s, 72 to 77 s per mismatch sample | 90 s |
-| pushing | 152 to 217 s | 8 min |
-| power (tt only) | 331 s | 5 min |
-| system | 151 to 192 s | 3 min |
-| biasstart | 3 to 4 s | 20 s |
+| loopgain | 1 s | 10 s |
+| kick | 23 to 26 s | 60 s |
+| startup | 95 to 107 s | 60 s |
+| duty | 107 to 117 s, 116 to 141 s per mismatch sample | 90 s |
+| pushing | 211 to 271 s | 8 min |
+| power (tt only) | 581 s | 5 min |
+| phasenoise | 132 to 197 s | |
+| system | 188 to 253 s | 3 min |
+| biasstart | 6 to 7 s | 20 s |
 
-startup, power and system at ss_cold run a little over their budgets. The whole run took 11 min against the 30 min aimed at. .ci/run prints these times for its own run.
+startup, duty, power and system run over their budgets when every core is busy. A system run alone at ss_cold takes about 3 min. The time-outs of signoff/hodxo.toml (8 min for system, 15 min for power) leave room for a loaded machine. The spec checks took 19 min and the two faults 2.6 min, so `make` and `make test` took 22 min against the 30 min aimed at. .ci/run prints these times for its own run.
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.
