@@ -41,7 +41,7 @@ Findings of the first review
      - A whole-macro power run from a supply ramp cannot settle the amplitude loop in CI.
      - Serious
      - power is a command bench. It finds the regulated tail, starts the whole macro by .ic there and checks that the tail holds within 1% over 10 us.
-     - power at tt draws 3.72 mW with the tail within 0.16% over the last 5 us, in 581 s of the README's run with every core busy.
+     - power at tt draws 3.72 mW with the tail within 0.16% over the last 5 us, in 433 s of the README's run with every core busy.
    * - D6
      - Growth measured on the pin swing lets a growing 213 MHz mode pass.
      - Moderate

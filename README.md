@@ -47,7 +47,7 @@ The three ampctl sheets are generated: xschem/ampctl_sheets.py writes them with 
 
 ## Results
 
-All figures are on the schematic, from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 02:34 UTC (22 min for `make` and `make test` on 8 cores). The core is not drawn yet, so no figure comes from an extracted layout. phase_noise and phase_noise_1k are model estimates fed by .noise on the schematic (see the next section). The other rows of the model are not built yet.
+All figures are on the schematic, from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 03:07 UTC (18 min for `make` and `make test` on 8 cores). The core is not drawn yet, so no figure comes from an extracted layout. phase_noise and phase_noise_1k are model estimates fed by .noise on the schematic (see the next section). The other rows of the model are not built yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -122,16 +122,16 @@ Wall-clock time of each run in the whole `signoff run` named above, with all eig
 
 | Bench | Time per corner | Budget |
 |---|---|---|
-| loopgain | 1 s | 10 s |
-| kick | 23 to 26 s | 60 s |
-| startup | 95 to 107 s | 60 s |
-| duty | 107 to 117 s, 116 to 141 s per mismatch sample | 90 s |
-| pushing | 211 to 271 s | 8 min |
-| power (tt only) | 581 s | 5 min |
-| phasenoise | 132 to 197 s | |
-| system | 188 to 253 s | 3 min |
-| biasstart | 6 to 7 s | 20 s |
+| loopgain | 1 to 2 s | 10 s |
+| kick | 23 to 28 s | 60 s |
+| startup | 101 to 113 s | 60 s |
+| duty | 112 to 129 s, 100 to 123 s per mismatch sample | 90 s |
+| pushing | 226 to 266 s | 8 min |
+| power (tt only) | 433 s | 5 min |
+| phasenoise | 102 to 129 s | |
+| system | 133 to 178 s | 3 min |
+| biasstart | 4 to 5 s | 20 s |
 
-startup, duty, power and system run over their budgets when every core is busy. A system run alone at ss_cold takes about 3 min. The time-outs of signoff/hodxo.toml (8 min for system, 15 min for power) leave room for a loaded machine. The spec checks took 19 min and the two faults 2.6 min, so `make` and `make test` took 22 min against the 30 min aimed at. .ci/run prints these times for its own run.
+startup, duty and power run over their budgets when every core is busy. A system run alone at ss_cold takes about 3 min, and power took 581 s in the whole run of .ci/run started at 02:34 UTC the same day. The time-outs of signoff/hodxo.toml (8 min for system, 15 min for power) leave room for a loaded machine. The spec checks took 16 min and the two faults 1.9 min, so `make` and `make test` took 18 min against the 30 min aimed at. .ci/run prints these times for its own run.
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.
