@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
 PDK := ihp-sg13g2
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -10,8 +12,9 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_P
 NETLIST := build/netlist
 LEAVES := hodxo_bias hodxo_osc hodxo_squarer hodxo_ampctl
 BENCHES := loopgain kick startup duty pushing power phasenoise system biasstart
+GDS := build/gds/hodxo_core.gds
 
-.PHONY: all netlists test pytest signoff clean $(addprefix sim-,$(BENCHES))
+.PHONY: all netlists test pytest rules layout-png signoff clean $(addprefix sim-,$(BENCHES))
 
 all: $(VENV_STAMP) netlists
 
@@ -37,16 +40,23 @@ $(NETLIST)/hodxo_core.spice: spice/hodxo_core.spice $(NETLIST)/hodxo_osc.spice $
 	cat $^ > $@
 
 # CHECKS
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
+
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $< hodxo_core
 
 signoff: $(VENV_STAMP) netlists
 	signoff run signoff/hodxo.toml
 
 $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
+
+# LAYOUT PICTURE
+layout-png: $(GDS)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot.py $< doc/hodxo_core_layout.png
 
 clean:
 	rm -rf build
