@@ -16,7 +16,7 @@ GDS := build/gds/hodxo_core.gds
 
 .PHONY: all netlists test pytest rules layout-png signoff clean $(addprefix sim-,$(BENCHES))
 
-all: $(VENV_STAMP) netlists
+all: $(VENV_STAMP) netlists $(GDS) $(MERGED)
 
 # PYTHON ENVIRONMENT
 $(VENV_STAMP): pyproject.toml
@@ -39,6 +39,24 @@ $(NETLIST)/hodxo_ampctl.spice: xschem/hodxo_peakdet.sch xschem/hodxo_ota.sch
 $(NETLIST)/hodxo_core.spice: spice/hodxo_core.spice $(NETLIST)/hodxo_osc.spice $(NETLIST)/hodxo_squarer.spice
 	cat $^ > $@
 
+# CORE LAYOUT
+# Magic draws the core with the kit's generators; the GDS then gets the resistor layers that Magic leaves off.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+$(GDS): layout/hodxo_core.tcl layout/hodxo_osc.tcl layout/hodxo_squarer.tcl layout/gds_fix.py
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/hodxo_core.tcl > magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no GDS from Magic"; exit 1; }
+	$(PYTHON_EXE) layout/gds_fix.py $@
+
+# EXTRACTED CORE FOR THE BENCHES
+# Magic's extraction, with each device's parallel fingers merged and shorted dummies dropped,
+# so that the macro benches run as fast as on the schematic.
+MERGED := build/extracted/hodxo_core.merged.spice
+$(MERGED): $(GDS) $(NETLIST)/hodxo_core.spice layout/merge_fingers.py
+	signoff extract signoff/hodxo_core.toml hodxo_core
+	python3 layout/merge_fingers.py build/extracted/hodxo_core.spice $@
+
 # CHECKS
 test: pytest rules signoff
 
@@ -48,8 +66,8 @@ pytest: $(VENV_STAMP)
 rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py $< hodxo_core
 
-signoff: $(VENV_STAMP) netlists
-	signoff run signoff/hodxo.toml
+signoff: $(VENV_STAMP) netlists $(GDS) $(MERGED)
+	signoff run signoff/hodxo_core.toml; core=$$?; signoff run signoff/hodxo.toml && exit $$core
 
 $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)

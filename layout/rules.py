@@ -86,8 +86,12 @@ def farthest(area, ties):
 
 
 def beside(lines, wide, distance, run):
-    return lines.separation_check(wide, distance, False, db.Region.Euclidian,
-                                  None, run + 1, None)  # run above the limit, not at it
+    # spaces of the metal whose one side is a wide line, over a run above the limit
+    pairs = lines.space_check(distance, False, db.Region.Euclidian, None, run + 1, None)
+    near = wide.sized(1)
+    return [pair for pair in pairs.each()
+            if not (db.Edges([pair.first]).inside(near).is_empty()
+                    and db.Edges([pair.second]).inside(near).is_empty())]
 
 
 def box_text(box, dbu):
@@ -121,8 +125,8 @@ def main(path, top_name=None):
         for rule, space, width, run in rules:
             half = units(width / 2)
             wide = lines.sized(-half).sized(half)
-            spaces += [pair.distance() for pair in beside(lines, wide, units(search), units(run)).each()]
-            for pair in beside(lines, wide, units(space), units(run)).each():
+            spaces += [pair.distance() for pair in beside(lines, wide, units(search), units(run))]
+            for pair in beside(lines, wide, units(space), units(run)):
                 violations.append(f"{rule} {pair.distance() * dbu:.3f} box {box_text(pair.bbox(), dbu)}")
         smallest = f"{min(spaces) * dbu:.3f}" if spaces else "none"
         print(f"wide_space_min_um {metal} {smallest}")
