@@ -44,9 +44,9 @@ foreach {net trunk y riser} [list dp 56.0 209.4 1.0 dn 64.0 210.6 3.0] {
     lassign [set $net] px py
     set py [expr {$py + $y0 - $sy1}]
     set px [expr {$px + $x0 - $sx1}]
-    R metal4 [expr {$trunk - 0.5}] 181.0 [expr {$trunk + 0.5}] [expr {$y + 0.6}]
-    V via3 [expr {$trunk - 0.5}] $y [expr {$trunk + 0.5}] [expr {$y + 0.6}]
-    R metal3 $riser $y [expr {$trunk + 0.5}] [expr {$y + 0.6}]
+    R metal4 [expr {$trunk - 0.7}] 181.0 [expr {$trunk + 0.7}] [expr {$y + 0.6}]
+    V via3 [expr {$trunk - 0.7}] $y [expr {$trunk + 0.7}] [expr {$y + 0.6}]
+    R metal3 $riser $y [expr {$trunk + 0.7}] [expr {$y + 0.6}]
     V via3 $riser $y [expr {$riser + 1.0}] [expr {$y + 0.6}]
     R metal4 $riser $y [expr {$riser + 1.0}] [expr {$py + 0.3}]
     V via3 $riser [expr {$py - 0.3}] [expr {$riser + 1.0}] [expr {$py + 0.3}]

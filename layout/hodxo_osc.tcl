@@ -62,6 +62,7 @@ proc head {x y w l end} {
     return [list $x1 [expr {$y + $l + 0.485}] $x2 [expr {$y + $l + 0.855}]]
 }
 
+# The generator stops at 30 um a side, while the kit allows a MIM of 5625 um2 (MIM.g).
 proc cap {name x y size} {
     dev cap_cmim $name $x $y [list w $size l $size lmax 40 wmax 40]
 }
@@ -69,7 +70,6 @@ proc cap {name x y size} {
 proc draw_osc {} {
     load hodxo_osc -silent
     box 0 0 0 0
-    set xc 60.0
     set width 120.0
 
     # SUBSTRATE TIES AND VSS RAIL
@@ -91,13 +91,13 @@ proc draw_osc {} {
     resistor rppd r10 4 4 1 46.3
     cap c5 96 3.5 20
 
-    foreach {x bus} {45 29.8 71 31.0} {
+    foreach {x bus} {45 29.4 71 31.0} {
         R metal2 [expr {$x + 0.07}] 1.0 [expr {$x + 3.93}] 4.375
         V via2 [expr {$x + 0.5}] 1.6 [expr {$x + 3.5}] 2.2
         R metal2 [expr {$x + 0.07}] 13.555 [expr {$x + 3.93}] 14.6
-        V {via2 via3} [expr {$x + 1.5}] 13.8 [expr {$x + 2.5}] 14.4
-        R metal4 [expr {$x + 1.5}] 13.8 [expr {$x + 2.5}] [expr {$bus + 0.6}]
-        V via3 [expr {$x + 1.5}] $bus [expr {$x + 2.5}] [expr {$bus + 0.6}]
+        V {via2 via3} [expr {$x + 1.0}] 13.8 [expr {$x + 3.0}] 14.4
+        R metal4 [expr {$x + 1.0}] 13.8 [expr {$x + 3.0}] [expr {$bus + 1.2}]
+        V via3 [expr {$x + 1.0}] $bus [expr {$x + 3.0}] [expr {$bus + 1.2}]
     }
 
     # r7 from itail down to tg
@@ -113,8 +113,8 @@ proc draw_osc {} {
     V via2 4.2 1.6 4.8 2.2
     R metal2 4.07 50.785 4.93 51.6
     V {via2 via3} 4.2 50.9 4.8 51.5
-    R metal4 4.1 32.2 4.9 51.5
-    V via3 4.1 32.2 4.9 32.8
+    R metal4 4.1 32.6 4.9 51.5
+    V via3 4.1 32.6 4.9 33.2
 
     # c5 top plate to tg, bottom plate to vss
     R metal6 92.0 13.1 106.6 15.1
@@ -128,16 +128,16 @@ proc draw_osc {} {
     set y0 28.8
     R metal3 57 26.3 63 26.9
     R metal3 20.6 27.5 99.4 28.1
-    foreach {net lo hi} {sinkp 1.0 1.6 sinkn 2.2 2.8 xp 6.2 6.8 xn 7.4 8.0} {
+    foreach {net lo hi} {sinkp 0.6 1.8 sinkn 2.2 3.4 xp 4.8 6.0 xn 6.4 7.6} {
         R metal3 20.6 [expr {$y0 + $lo}] 99.4 [expr {$y0 + $hi}]
     }
-    R metal3 4.1 [expr {$y0 + 3.4}] 60.0 [expr {$y0 + 4.0}]
+    R metal3 4.1 [expr {$y0 + 3.8}] 60.0 [expr {$y0 + 4.4}]
     set x 20.66
     set i 0
     foreach kind {D A B B A A B B A A B M B A A B B A A B B A D} {
         if {$kind eq "M"} {
             unit tail$i $x $y0 1 1 bottom
-            tap_strip [strip_x $x 1 0] [expr {$y0 + 3.4}] [expr {$y0 + 4.0}]
+            tap_strip [strip_x $x 1 0] [expr {$y0 + 3.8}] [expr {$y0 + 4.4}]
             set gx [gate_x $x 1 0]
             R metal2 [expr {$gx - 0.25}] 26.3 [expr {$gx + 0.25}] [expr {$y0 + 0.295}]
             V via2 [expr {$gx - 0.2}] 26.4 [expr {$gx + 0.2}] 26.8
@@ -164,12 +164,12 @@ proc draw_osc {} {
             }
         } else {
             unit tail$i $x $y0 1 2 bottom
-            set source [expr {$kind eq "A" ? 1.0 : 2.2}]
-            set drain [expr {$kind eq "A" ? 6.2 : 7.4}]
+            set source [expr {$kind eq "A" ? 0.6 : 2.2}]
+            set drain [expr {$kind eq "A" ? 4.8 : 6.4}]
             foreach s {0 2} {
-                tap_strip [strip_x $x 1 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 0.6}]
+                tap_strip [strip_x $x 1 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 1.2}]
             }
-            tap_strip [strip_x $x 1 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 0.6}]
+            tap_strip [strip_x $x 1 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 1.2}]
             foreach g {0 1} {
                 set gx [gate_x $x 1 $g]
                 R metal2 [expr {$gx - 0.15}] 27.5 [expr {$gx + 0.15}] [expr {$y0 + 0.295}]
@@ -206,7 +206,7 @@ proc draw_osc {} {
 
     # PAIR ROW: D (ABBA)x9 D
     set y0 47.5
-    foreach {net lo hi} {xp 1.0 1.6 xn 2.4 3.0 dp 6.6 7.2 dn 8.0 8.6} {
+    foreach {net lo hi} {xp 0.6 1.8 xn 2.2 3.4 dp 5.6 6.8 dn 7.2 8.4} {
         R metal3 14.6 [expr {$y0 + $lo}] 105.4 [expr {$y0 + $hi}]
     }
     R metal3 14.6 58.7 105.4 59.3
@@ -229,13 +229,13 @@ proc draw_osc {} {
             R metal1 [expr {min($ring, $x + 0.35)}] [expr {$y0 + 10.295}] \
                 [expr {max($ring, $x + 1.61)}] [expr {$y0 + 10.505}]
         } else {
-            set source [expr {$kind eq "A" ? 1.0 : 2.4}]
-            set drain [expr {$kind eq "A" ? 6.6 : 8.0}]
+            set source [expr {$kind eq "A" ? 0.6 : 2.2}]
+            set drain [expr {$kind eq "A" ? 5.6 : 7.2}]
             set bus [expr {$kind eq "A" ? 58.7 : 59.9}]
             foreach s {0 2} {
-                tap_strip [strip_x $x 0.45 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 0.6}]
+                tap_strip [strip_x $x 0.45 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 1.2}]
             }
-            tap_strip [strip_x $x 0.45 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 0.6}]
+            tap_strip [strip_x $x 0.45 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 1.2}]
             foreach g {0 1} {
                 set gx [gate_x $x 0.45 $g]
                 R metal2 [expr {$gx - 0.115}] [expr {$y0 + 10.255}] [expr {$gx + 0.115}] [expr {$bus + 0.6}]
@@ -248,21 +248,21 @@ proc draw_osc {} {
 
     # TRUNKS: xp xn from the bottom edge, drains, gates
     foreach {x top taps} {
-        30 90.4 {35.0 48.5}
-        90 90.4 {36.2 49.9}
+        30 90.4 {33.6 48.1}
+        90 90.4 {35.2 49.7}
     } {
-        R metal4 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $top
-        foreach y $taps { V via3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + 0.6}] }
+        R metal4 [expr {$x - 0.7}] 0 [expr {$x + 0.7}] $top
+        foreach y $taps { V via3 [expr {$x - 0.7}] $y [expr {$x + 0.7}] [expr {$y + 1.2}] }
     }
-    R metal4 55.5 54.1 56.5 181.7
-    V via3 55.5 54.1 56.5 54.7
-    R metal4 63.5 55.5 64.5 181.7
-    V via3 63.5 55.5 64.5 56.1
+    R metal4 55.3 53.1 56.7 181.7
+    V via3 55.3 53.1 56.7 54.3
+    R metal4 63.3 54.7 64.7 181.7
+    V via3 63.3 54.7 64.7 55.9
     R metal4 32.1 59.9 33.1 127.8
     V via3 32.1 59.9 33.1 60.5
     R metal4 86.9 58.7 87.9 127.8
     V via3 86.9 58.7 87.9 59.3
-    R metal4 59.5 116.2 60.5 207.8
+    R metal4 59.0 115.8 61.0 207.8
 
     # itail down to the bottom edge
     R metal4 57.0 0 57.8 26.9
@@ -313,20 +313,20 @@ proc draw_osc {} {
     foreach {name x} {d3l 44.25 r5a 49.75 r6a 55.25 r6b 60.75 r5b 66.25 d3r 71.75} {
         resistor rppd $name $x $y3 4 6
     }
-    R metal2 51.45 117.4 52.05 119.375
-    V via2 51.5 117.5 52.0 118.0
-    R metal3 51.45 117.4 56.5 118.1
-    V via3 55.5 117.4 56.5 118.1
-    R metal2 67.95 116.2 68.55 119.375
-    V via2 68.0 116.3 68.5 116.7
-    R metal3 59.5 116.2 68.55 116.8
-    V via3 59.5 116.2 60.5 116.8
+    R metal2 51.0 117.2 52.6 119.375
+    V via2 51.1 117.3 52.5 118.1
+    R metal3 51.0 117.2 56.7 118.2
+    V via3 55.3 117.2 56.7 118.2
+    R metal2 67.4 115.8 69.0 119.375
+    V via2 67.5 115.9 68.9 116.7
+    R metal3 59.0 115.8 69.0 116.8
+    V via3 59.1 115.8 60.9 116.8
     V via2 55.5 119.05 59.0 119.35
-    R metal3 55.3 118.9 60.5 119.5
-    V via3 59.5 118.9 60.5 119.5
+    R metal3 55.3 118.6 60.5 119.5
+    V via3 59.1 118.6 60.4 119.5
     V via2 61.0 119.05 64.5 119.35
-    R metal3 61.0 118.9 64.5 119.5
-    V via3 63.5 118.9 64.5 119.5
+    R metal3 61.0 118.6 64.7 119.5
+    V via3 63.3 118.6 64.7 119.5
     set top [expr {$y3 + 6.485}]
     R metal2 55.32 $top 64.68 [expr {$top + 0.37}]
     foreach x {49.75 66.25} {
