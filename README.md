@@ -40,10 +40,29 @@ At power-up the detector sees no swing and the OTA output sits low. The PMOS ste
 | hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail over 600 ohm of rppd each |
 | hodxo_squarer | xschem | AC-coupled differential-to-CMOS stage and output driver |
 | hodxo_peakdet, hodxo_ota, hodxo_ampctl | xschem, typed out by xschem/ampctl_sheets.py | source-follower peak detector and replica, five-transistor OTA with 20 pF compensation, PMOS steering V-to-I with the clamp |
-| hodxo_core | SPICE | hodxo_osc and hodxo_squarer with wire loads |
+| hodxo_core | SPICE, and drawn by layout/hodxo_core.tcl | hodxo_osc and hodxo_squarer; the benches simulate its extraction |
 | hodxo | SPICE | the whole macro with wire loads between blocks |
 
-The three ampctl sheets are generated: xschem/ampctl_sheets.py writes them with xschem/sheets.py, and each sheet says so. Every other schematic and SPICE file is hand-written.
+The three ampctl sheets are generated: xschem/ampctl_sheets.py writes them with xschem/sheets.py, and each sheet says so. Every other schematic and SPICE file is hand-written. The schematic of hodxo_osc holds no isolbox device, because Magic cannot extract one (doc/failure-layout-isolbox.md). The layout draws the isolated p-well.
+
+## Layout
+
+hodxo_core is drawn in Magic with the kit's device generators. layout/hodxo_osc.tcl draws the oscillator, layout/hodxo_squarer.tcl the squarer, and layout/hodxo_core.tcl places the squarer above the oscillator, joins them and labels the ports. `make` runs it in batch and writes build/gds/hodxo_core.gds. layout/gds_fix.py then adds the EXTBlock layer that Magic leaves off the rppd and rhigh bodies, and the nSD layer that it leaves off rhigh.
+
+![hodxo_core layout](doc/hodxo_core_layout.png)
+
+- The pair M1/M2 is one row of 36 two-finger units in the order (ABBA) x 9, with a dummy unit at each end. It sits in an isolated p-well over nBuLay, ringed by its own ties (net pw) inside an NWell ring tied to vdd.
+- The tail sinks M3/M4 and the master M5 form one row, ABBAABBAAB M5 BAABBAABBA, with a dummy unit at each end tied to vss.
+- The loads R5 and R6 are split into two halves each and placed ABBA between dummies. The rhigh bias resistors sit in two rows between dummies, R1 and R2 side by side and R3 and R4 in halves, ABBA.
+- Cc and CL are split between the two halves: C2 and C3 on the dp side, C1 and C4 on the dn side.
+- Metal3 buses 1.2 um wide run over each row and carry the sink current, at most 0.77 mA at the start-up tail of ss_hot. Metal4 trunks 1.4 um wide join the rows, xp and xn at 30 and 90 um and dp and dn at 56 and 64 um, mirrored about the centre line. The vdd trunk is 2 um wide.
+- The squarer sits in its own region with its own tie ring and NWell tie row. Its inputs face left, so dp and dn climb its left side.
+
+The project's own rule script, layout/rules.py, measures two of the kit's rules on the GDS with KLayout. On the core it finds every N+ area outside a well within 8.10 um of a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide line at 1.00 um on Metal1, 0.35 um on Metal3, 0.75 um on Metal4 and 1.45 um on Metal5, with no wide line beside a neighbour on Metal2 and no TopMetal2. `make test` runs it, and its tests write their own small layouts.
+
+signoff/hodxo_core.toml judges the drawn core alone: zero errors in the kit's KLayout deck, an LVS match, and the row core_loop_gain of the extraction with the tail held at 24.9 uA, the smallest start-up tail of the four corners. Its layout fault, pwell_ring_left_out, leaves the pair's p-tie ring out of the script and must fail lvs.
+
+The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, capacitance only, with the parallel fingers of each device merged into one instance and the shorted dummies dropped (layout/merge_fingers.py). The merge changes no capacitance, and it keeps a system run as fast as on the schematic.
 
 ## Results
 
@@ -100,14 +119,14 @@ The kTF/(2Po) floor of the same thesis, equations 1.1 and 1.2, reads 6 dB lower 
 
 ## Set-up and test
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, a Python with KLayout's module at PYTHON_EXE (default /opt/eda/bin/python), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ```
 make
 make test
 ```
 
-The first command creates the virtual environment build/venv with the hodxo Python package, numpy, scipy and pytest where it is missing, and builds the netlists from the schematics. The second runs pytest and then the whole `signoff run signoff/hodxo.toml`. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while working. .ci/run installs the system packages and then calls exactly these two commands.
+The first command creates the virtual environment build/venv with the hodxo Python package, numpy, scipy and pytest where it is missing, builds the netlists from the schematics, draws the core in Magic and extracts it with `signoff extract`. The second runs pytest, the rule script on the core's GDS, and then the whole `signoff run` of signoff/hodxo_core.toml and of signoff/hodxo.toml. `make layout-png` redraws doc/hodxo_core_layout.png from the GDS. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while working. .ci/run installs the system packages and then calls exactly these two commands.
 
 ## Notes on the benches
 
