@@ -16,7 +16,7 @@ GDS := build/gds/hodxo_core.gds
 
 .PHONY: all netlists test pytest rules layout-png signoff clean $(addprefix sim-,$(BENCHES))
 
-all: $(VENV_STAMP) netlists $(GDS) $(MERGED)
+all: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
 
 # PYTHON ENVIRONMENT
 $(VENV_STAMP): pyproject.toml
@@ -50,12 +50,12 @@ $(GDS): layout/hodxo_core.tcl layout/hodxo_osc.tcl layout/hodxo_squarer.tcl layo
 	$(PYTHON_EXE) layout/gds_fix.py $@
 
 # EXTRACTED CORE FOR THE BENCHES
-# Magic's extraction, with each device's parallel fingers merged and shorted dummies dropped,
-# so that the macro benches run as fast as on the schematic.
-MERGED := build/extracted/hodxo_core.merged.spice
-$(MERGED): $(GDS) $(NETLIST)/hodxo_core.spice layout/merge_fingers.py
+# Magic's extraction with each device's parallel fingers merged, shorted dummies, resistor bodies
+# and caps under 0.1 fF dropped, so that the macro benches run near the speed of the schematic.
+SIMNET := build/extracted/hodxo_core.sim.spice
+$(SIMNET): $(GDS) $(NETLIST)/hodxo_core.spice layout/sim_netlist.py
 	signoff extract signoff/hodxo_core.toml hodxo_core
-	python3 layout/merge_fingers.py build/extracted/hodxo_core.spice $@
+	python3 layout/sim_netlist.py build/extracted/hodxo_core.spice $@
 
 # CHECKS
 test: pytest rules signoff
@@ -66,10 +66,10 @@ pytest: $(VENV_STAMP)
 rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py $< hodxo_core
 
-signoff: $(VENV_STAMP) netlists $(GDS) $(MERGED)
+signoff: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
 	signoff run signoff/hodxo_core.toml; core=$$?; signoff run signoff/hodxo.toml && exit $$core
 
-$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists
+$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 # LAYOUT PICTURE

@@ -5,6 +5,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SMALLEST_CAP = 0.1e-15
 
 
 def value(text):
@@ -12,6 +13,23 @@ def value(text):
     if not match:
         raise ValueError(f"unparsed value {text}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def drop_small_caps(lines):
+    # Floating nets are the poly bodies of resistors, which Magic gives a node of their own.
+    floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
+    kept, dropped = [], 0.0
+    for line in lines:
+        fields = line.split()
+        if line.startswith("Rfloat"):
+            continue
+        if line.startswith("C"):
+            farads = value(fields[3])
+            if fields[1] in floating or fields[2] in floating or farads < SMALLEST_CAP:
+                dropped += farads
+                continue
+        kept.append(line)
+    return kept, dropped
 
 
 def merge(lines):
@@ -64,8 +82,10 @@ if __name__ == "__main__":
     source, target = sys.argv[1:]
     with open(source) as handle:
         lines = handle.read().splitlines()
-    merged = merge(lines)
+    total = sum(value(line.split()[3]) for line in lines if line.startswith("C"))
+    merged, dropped = drop_small_caps(merge(lines))
     with open(target, "w") as handle:
         handle.write("\n".join(merged) + "\n")
     print(f"{target}: {sum(1 for line in lines if line.startswith('X'))} devices merged "
-          f"into {sum(1 for line in merged if line.startswith('X'))}")
+          f"into {sum(1 for line in merged if line.startswith('X'))}, "
+          f"{dropped * 1e15:.1f} of {total * 1e15:.1f} fF of wiring dropped")

@@ -62,7 +62,7 @@ The project's own rule script, layout/rules.py, measures two of the kit's rules 
 
 signoff/hodxo_core.toml judges the drawn core alone: zero errors in the kit's KLayout deck, an LVS match, and the row core_loop_gain of the extraction with the tail held at 24.9 uA, the smallest start-up tail of the four corners. Its layout fault, pwell_ring_left_out, leaves the pair's p-tie ring out of the script and must fail lvs.
 
-The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, capacitance only, with the parallel fingers of each device merged into one instance and the shorted dummies dropped (layout/merge_fingers.py). The merge changes no capacitance, and it keeps a system run as fast as on the schematic.
+The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, capacitance only, made lighter by layout/sim_netlist.py. The parallel fingers of each device become one instance, and the shorted dummies go. The script also drops the 44 floating nodes that Magic gives the poly bodies of the resistors, with their capacitance, and every capacitor under 0.1 fF, together 177.6 of the 1090.5 fF that Magic extracts. The full extraction made a duty run at tt take 141 s against 86 s on the schematic, and the lighter one 104 s against 93 s (each pair run side by side). It moves no printed figure by more than its last digit: phase_noise at ss_hot is -138.33 dBc/Hz on both and duty at ff_cold 49.778 against 49.783%.
 
 ## Results
 
