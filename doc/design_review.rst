@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the CPU time of the longest run) with a first-order model of Zc, Zneg = 2/gm - 2k ZL in parallel with Cp at 76.8 MHz. We fixed the plan for every finding below and eased no limit of the specification. A second reading of the plan gave three more cases (R1 to R3), which we checked by the shortest simulation that would show them.
 
-Figures below come from the whole ``signoff run signoff/hodxo.toml`` on the schematic that the README's results table names, unless a row names another run. The first cut itself was reviewed once built (S1 to S4 below), and the crossings outside the locked corners close the section.
+Figures in the first three tables come from the whole ``signoff run signoff/hodxo.toml`` on the schematic that .ci/run made on a clean clone on 2026-12-25 from 03:07 UTC, before the core was drawn, unless a row names another run. The first cut itself was reviewed once built (S1 to S4 below). The serious findings were then tested again on the extracted core, and the crossings outside the locked corners close the section.
 
 Findings of the first review
 ----------------------------
@@ -126,10 +126,46 @@ The first cut was reviewed once it met every transistor row, with the tail held 
      - phase_noise is estimated and met on the schematic before hodxo_core is drawn, and every size of hodxo_osc and hodxo_squarer is settled with it.
      - phasenoise runs in CI at every corner from now on.
 
+On the extracted core
+---------------------
+
+Once hodxo_core was drawn, we ran the test of each serious finding again with the core as its extraction (Magic, capacitance only, made lighter by layout/sim_netlist.py) and hodxo_bias and hodxo_ampctl as schematics. The figures come from the whole run that the README's results table names (.ci/run on a clean clone, 2026-12-25 from 06:41 UTC).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 35 45
+
+   * - ID
+     - Test
+     - Schematic (03:07 UTC run)
+     - Extracted core (06:41 UTC run)
+   * - D1
+     - loopgain, kick, coreloop
+     - Loop gain 4.04 to 4.91, 4.41 at tt. The kick decays by at least 68.6 dB.
+     - Loop gain 4.04 to 4.69, 4.34 at tt, at the same start-up tails. The kick decays by at least 67.8 dB (ss_cold). The core alone, with its tail held at 24.9 uA, gives 3.61 to 4.79 (core_loop_gain of signoff/hodxo_core.toml, least at ss_hot).
+   * - D3
+     - pushing, power
+     - Every corner regulates at 3.0 and 3.6 V, OTA output 1.19 to 1.75 V.
+     - Every corner regulates at 3.0 and 3.6 V, OTA output 1.15 to 1.70 V. power at tt finds the regulated tail at 20.73 uA with the OTA at 1.51 V.
+   * - D4
+     - pushing
+     - Pair Vds 1.787 and 1.792 V at tt. Pushing 0.94 to 4.05 ppm, most at ss_hot.
+     - Pair Vds 1.772 and 1.777 V at tt. Pushing 0.81 to 6.59 ppm, most at ss_hot, where Im(Zc) moves 5.3 ohm from 3.0 to 3.6 V.
+   * - D5
+     - power
+     - 3.72 mW, tail within 0.16% over the last 5 us, 433 s with every core busy.
+     - 3.82 mW, tail within 0.15% over the last 5 us, 416 s with every core busy.
+   * - S1
+     - phasenoise
+     - -140.11, -138.68, -140.30 and -141.16 dBc/Hz at tt, ss_hot, ss_cold and ff_cold. 1 + F 9.8 to 13.3, Po 9.96 to 13.17 uW.
+     - -139.67, -138.33, -139.88 and -140.65 dBc/Hz. 1 + F 9.2 to 12.7, Po 9.1 to 12.4 uW. The least margin is 3.3 dB at ss_hot.
+
+Every finding still holds on the extraction. The wiring capacitance lowers the carrier frequency by about 0.3% (74.19 MHz at tt against 74.41) and raises the regulated tail at tt by 3%, so benches/duty.sp now holds 20.65 uA. The fault short_set_point still fails phase_noise in the same run.
+
 Crossings
 ---------
 
-The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and move rppd and cmim together. We ran the shortest benches once, outside CI, at the crossings below, with the final sizes (600 ohm under each tail sink), on 2026-12-25 from 02:57 UTC. An earlier pass with 917 ohm under each sink also met every row. signoff/crossings.toml includes signoff/hodxo.toml and adds these corners, so each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``.
+The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and move rppd and cmim together. We ran the shortest benches once, outside CI, at the crossings below, with the final sizes (600 ohm under each tail sink), on 2026-12-25 from 02:57 UTC. These runs are on the schematic, before the core was drawn, and were not repeated on the extraction. An earlier pass with 917 ohm under each sink also met every row. signoff/crossings.toml includes signoff/hodxo.toml and adds these corners, so each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``.
 
 .. list-table::
    :header-rows: 1

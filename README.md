@@ -66,39 +66,44 @@ The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, 
 
 ## Results
 
-All figures are on the schematic, from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 03:07 UTC (18 min for `make` and `make test` on 8 cores). The core is not drawn yet, so no figure comes from an extracted layout. phase_noise and phase_noise_1k are model estimates fed by .noise on the schematic (see the next section). The other rows of the model are not built yet.
+Every figure below comes from the whole `signoff run` of signoff/hodxo_core.toml and signoff/hodxo.toml that .ci/run made on a clean clone on 2026-12-25, started 06:41 UTC (1051 s for `make` and `make test` on 8 cores). In every macro row hodxo_core is its extraction, made lighter as described under Layout, and hodxo_bias and hodxo_ampctl are schematics. signoff prints such mixed runs as "on the schematic", so the column "Core" says which netlist the core was. phase_noise and phase_noise_1k are model estimates fed by .noise (see the next section). The other rows of the model are not built yet.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| loop_gain, start-up tail | at least 2.5 | 4.41 | 4.91 | 4.82 | 4.04 | met |
-| Im(Zc), start-up tail (ohm) | | 455 | 777 | 624 | 310 | printed |
-| start-up tail from hodxo_ampctl (uA, master) | | 33.78 | 38.57 | 24.97 | 31.99 | printed |
-| kick_decay (dB in 1 us) | at most -20 | -73.8 | -72.5 | -68.6 | -79.2 | met |
-| kick_latch (mV) | at most 10 | 6.8e-6 | 3.1e-5 | 1.2e-5 | 2.2e-7 | met |
-| startup_growth (dB in 2 us) | at least 40 | 66.4 | 64.1 | 62.0 | 67.3 | met |
-| duty, tail held at 20.12 uA (%) | 45 to 55 | 49.99 | 49.73 | 49.95 | 50.22 | met |
-| duty_mismatch, 20 samples at tt (%) | 45 to 55 | 48.60 to 50.64 | | | | met |
-| pushing, 3.0 to 3.6 V (ppm) | at most 20 | 2.20 | 4.05 | 0.94 | 2.61 | met |
-| power, regulated (mW) | at most 6 | 3.72 | | | | met |
-| function_typ, function (MHz) | 69.12 to 84.48 | 74.41 | 73.67 | 73.70 | 74.97 | met |
-| bias_start (uA) | at least 5 | 16.89 | 19.28 | 12.48 | 16.00 | met |
-| phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | -140.11 | -138.68 | -140.30 | -141.16 | met |
-| regulated tail at the corner's supply (uA, master) | | 20.12 | 23.68 | 20.55 | 16.93 | printed |
-| 1 + F | | 11.43 | 13.09 | 13.28 | 9.83 | printed |
-| Po (uW) | | 11.81 | 13.17 | 10.90 | 9.96 | printed |
-| QL | | 854 | 808 | 902 | 876 | printed |
-| flicker corner fc (Hz) | | 1071 | 1250 | 765 | 1075 | printed |
-| phase_noise_1k, stretch (dBc/Hz) | at most -110 | -104.74 | -102.55 | -106.00 | -105.96 | missed, printed |
-| amp_loop_pm, amp_loop_overshoot, model_agreement | | | | | | not built, pending |
-| startup_time (stretch) | | | | | | not built |
+hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the kit's KLayout deck and matches its schematic.
 
-The drain loads R5 and R6 give 21 to 23% of the core EMF at f0 each and the pair transistor next 13 to 16%, at every corner. The poly bodies of all resistors give 62 to 67% of it. The tail sinks, half of the EMF in the first cut, no longer rank among the three largest contributors (doc/failure-core-phase-noise.md). The least margin is 3.7 dB at ss_hot.
+| Row | Limit | Core | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| core_loop_gain, core alone, tail held at 24.9 uA | at least 2.5 | extracted (Magic) | 4.10 | 3.61 | 4.79 | 3.92 | met |
+| loop_gain, start-up tail | at least 2.5 | extracted | 4.34 | 4.67 | 4.69 | 4.04 | met |
+| Im(Zc), start-up tail (ohm) | | extracted | 511 | 860 | 696 | 355 | printed |
+| start-up tail from hodxo_ampctl (uA, master) | | | 33.78 | 38.57 | 24.97 | 31.99 | printed |
+| kick_decay (dB in 1 us) | at most -20 | extracted | -72.9 | -71.4 | -67.8 | -78.1 | met |
+| kick_latch (mV) | at most 10 | extracted | 5.4e-4 | 4.9e-4 | 6.4e-5 | 2.6e-6 | met |
+| startup_growth (dB in 2 us) | at least 40 | extracted | 66.5 | 64.5 | 62.1 | 67.4 | met |
+| duty, tail held at 20.65 uA (%) | 45 to 55 | extracted | 49.64 | 49.45 | 49.47 | 49.78 | met |
+| duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.37 | | | | met |
+| pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.36 | 6.59 | 0.81 | 3.57 | met |
+| power, regulated (mW) | at most 6 | extracted | 3.82 | | | | met |
+| function_typ, function (MHz) | 69.12 to 84.48 | extracted | 74.19 | 73.42 | 73.47 | 74.77 | met |
+| bias_start (uA) | at least 5 | | 16.89 | 19.28 | 12.48 | 16.00 | met |
+| phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | extracted | -139.67 | -138.33 | -139.88 | -140.65 | met |
+| regulated tail at the corner's supply (uA, master) | | extracted | 20.71 | 24.78 | 21.23 | 17.23 | printed |
+| 1 + F | | extracted | 10.79 | 12.47 | 12.69 | 9.16 | printed |
+| Po (uW) | | extracted | 10.98 | 12.44 | 10.16 | 9.14 | printed |
+| QL | | extracted | 862 | 820 | 910 | 880 | printed |
+| flicker corner fc (Hz) | | extracted | 1070 | 1250 | 765 | 1073 | printed |
+| phase_noise_1k, stretch (dBc/Hz) | at most -110 | extracted | -104.37 | -102.31 | -105.65 | -105.49 | missed, printed |
+| amp_loop_pm, amp_loop_overshoot, model_agreement | | | | | | | not built, pending |
+| startup_time (stretch) | | | | | | | not built |
 
-The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 20.41 uA at 3.0 V and 19.86 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.52 V and 1.55 V and the pair's Vds at 1.787 V and 1.792 V. The regulated tail moves 3% with the supply, while Im(Zc) moves 1.8 ohm. The whole macro started at the regulated point draws 3.72 mW at tt and holds its tail within 0.16% over the last 5 us of a 10 us run.
+bias_start is a run of hodxo_bias alone, and the start-up tail comes from hodxo_ampctl, so neither involves the core. The regulated tail at tt rose by 3% on the extraction, from 20.12 to 20.71 uA, so benches/duty.sp now holds 20.65 uA, and power at tt finds 20.73 uA.
 
-phase_noise_1k misses its stretch bound by 4.0 to 7.5 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 850 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
+The two largest contributors to the core EMF at f0 are now the pair transistors, 13 to 16% each at every corner. The next is one half of a drain load at tt, ss_hot and ff_cold (10 to 11%), and the degeneration of one tail sink at ss_cold (11.9%). The layout splits each load into two halves, so a whole load still gives about twice the share of a half. The poly bodies of all resistors give 60 to 65% of the EMF. The least phase-noise margin is 3.3 dB at ss_hot, 0.35 dB less than on the schematic.
 
-The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, and met every row there (doc/design_review.rst, section Crossings). Rows still open stand in signoff/pending with the cause. The open parts are the drawn core, the rest of the Python model with its amplitude-loop, start-up and agreement benches, the datasheet and the layout fault. Both circuit faults of signoff/hodxo.toml are caught in the same run: ota_inputs_swapped fails loop_gain and short_set_point fails phase_noise.
+The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 21.01 uA at 3.0 V and 20.46 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.50 V and 1.52 V and the pair's Vds at 1.772 V and 1.777 V. Im(Zc) moves 1.9 ohm with the supply. The whole macro started at the regulated point draws 3.82 mW at tt and holds its tail within 0.15% over the last 5 us of a 10 us run.
+
+phase_noise_1k misses its stretch bound by 4.3 to 7.7 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 860 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
+
+The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Rows still open stand in signoff/pending with the cause. The open parts are the rest of the Python model with its amplitude-loop, start-up and agreement benches, and the datasheet. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
@@ -141,16 +146,17 @@ Wall-clock time of each run in the whole `signoff run` named above, with all eig
 
 | Bench | Time per corner | Budget |
 |---|---|---|
-| loopgain | 1 to 2 s | 10 s |
-| kick | 23 to 28 s | 60 s |
-| startup | 101 to 113 s | 60 s |
-| duty | 112 to 129 s, 100 to 123 s per mismatch sample | 90 s |
-| pushing | 226 to 266 s | 8 min |
-| power (tt only) | 433 s | 5 min |
-| phasenoise | 102 to 129 s | |
-| system | 133 to 178 s | 3 min |
-| biasstart | 4 to 5 s | 20 s |
+| coreloop (hodxo_core.toml) | 1 s | |
+| loopgain | 1 s or less | 10 s |
+| kick | 19 to 21 s | 60 s |
+| startup | 73 to 87 s | 60 s |
+| duty | 92 to 112 s, 93 to 108 s per mismatch sample | 90 s |
+| pushing | 192 to 252 s | 8 min |
+| power (tt only) | 416 s | 5 min |
+| phasenoise | 97 to 150 s | |
+| system | 118 to 160 s | 3 min |
+| biasstart | 3 to 4 s | 20 s |
 
-startup, duty and power run over their budgets when every core is busy. A system run alone at ss_cold takes about 3 min, and power took 581 s in the whole run of .ci/run started at 02:34 UTC the same day. The time-outs of signoff/hodxo.toml (8 min for system, 15 min for power) leave room for a loaded machine. The spec checks took 16 min and the two faults 1.9 min, so `make` and `make test` took 18 min against the 30 min aimed at. .ci/run prints these times for its own run.
+startup, duty and power run over their budgets when every core is busy. The time-outs of signoff/hodxo.toml (12 min for pushing, 8 min for system, 15 min for power) leave room for a loaded machine. In the same run signoff/hodxo_core.toml took about 30 s with its fault, the spec checks of signoff/hodxo.toml 886 s and its two faults 132 s, so `make` and `make test` took 1051 s (17.5 min) against the 30 min aimed at. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md). .ci/run prints these times for its own run.
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.
