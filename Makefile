@@ -13,6 +13,7 @@ NETLIST := build/netlist
 LEAVES := hodxo_bias hodxo_osc hodxo_squarer hodxo_ampctl
 BENCHES := loopgain kick startup duty pushing power phasenoise system biasstart
 GDS := build/gds/hodxo_core.gds
+SIMNET := build/extracted/hodxo_core.sim.spice
 
 .PHONY: all netlists test pytest rules layout-png signoff clean $(addprefix sim-,$(BENCHES))
 
@@ -52,7 +53,6 @@ $(GDS): layout/hodxo_core.tcl layout/hodxo_osc.tcl layout/hodxo_squarer.tcl layo
 # EXTRACTED CORE FOR THE BENCHES
 # Magic's extraction with each device's parallel fingers merged, shorted dummies, resistor bodies
 # and caps under 0.1 fF dropped, so that the macro benches run near the speed of the schematic.
-SIMNET := build/extracted/hodxo_core.sim.spice
 $(SIMNET): $(GDS) $(NETLIST)/hodxo_core.spice layout/sim_netlist.py
 	signoff extract signoff/hodxo_core.toml hodxo_core
 	python3 layout/sim_netlist.py build/extracted/hodxo_core.spice $@
