@@ -43,6 +43,14 @@ proc tap_strip {x ylo yhi} {
     R via2 [expr {$x - 0.1}] [expr {$ylo + 0.1}] [expr {$x + 0.1}] [expr {$yhi - 0.1}]
 }
 
+# sources (outer strips) and drain (middle strip) of a two-finger unit onto 1.2 um buses
+proc tap_unit {x l y0 source drain} {
+    foreach s {0 2} {
+        tap_strip [strip_x $x $l $s] [expr {$y0 + $source}] [expr {$y0 + $source + 1.2}]
+    }
+    tap_strip [strip_x $x $l 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 1.2}]
+}
+
 proc resistor {kind name x y w l} {
     dev $kind $name $x $y [list w $w l $l bar 0 guard 0]
     if {$w < 1} {
@@ -166,10 +174,7 @@ proc draw_osc {} {
             unit tail$i $x $y0 1 2 bottom
             set source [expr {$kind eq "A" ? 0.6 : 2.2}]
             set drain [expr {$kind eq "A" ? 4.8 : 6.4}]
-            foreach s {0 2} {
-                tap_strip [strip_x $x 1 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 1.2}]
-            }
-            tap_strip [strip_x $x 1 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 1.2}]
+            tap_unit $x 1 $y0 $source $drain
             foreach g {0 1} {
                 set gx [gate_x $x 1 $g]
                 R metal2 [expr {$gx - 0.15}] 27.5 [expr {$gx + 0.15}] [expr {$y0 + 0.295}]
@@ -232,10 +237,7 @@ proc draw_osc {} {
             set source [expr {$kind eq "A" ? 0.6 : 2.2}]
             set drain [expr {$kind eq "A" ? 5.6 : 7.2}]
             set bus [expr {$kind eq "A" ? 58.7 : 59.9}]
-            foreach s {0 2} {
-                tap_strip [strip_x $x 0.45 $s] [expr {$y0 + $source}] [expr {$y0 + $source + 1.2}]
-            }
-            tap_strip [strip_x $x 0.45 1] [expr {$y0 + $drain}] [expr {$y0 + $drain + 1.2}]
+            tap_unit $x 0.45 $y0 $source $drain
             foreach g {0 1} {
                 set gx [gate_x $x 0.45 $g]
                 R metal2 [expr {$gx - 0.115}] [expr {$y0 + 10.255}] [expr {$gx + 0.115}] [expr {$bus + 0.6}]
