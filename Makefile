@@ -15,7 +15,9 @@ BENCHES := loopgain kick startup duty pushing power phasenoise system biasstart
 GDS := build/gds/hodxo_core.gds
 SIMNET := build/extracted/hodxo_core.sim.spice
 
-.PHONY: all netlists test pytest rules layout-png signoff clean $(addprefix sim-,$(BENCHES))
+POWERUP_CORNERS := tt ss_cold
+
+.PHONY: all netlists test pytest rules layout-png signoff powerup clean $(addprefix sim-,$(BENCHES))
 
 all: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
 
@@ -71,6 +73,16 @@ signoff: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
 
 $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
+
+# POWER-UP RECORD
+# The whole macro from a supply ramp until the tail settles, 700 us a corner, about two
+# hours each; outside make test. Run with -j2.
+powerup: $(addprefix build/powerup/,$(addsuffix .log,$(POWERUP_CORNERS)))
+
+build/powerup/%.log: $(VENV_STAMP) netlists $(SIMNET) benches/powerup.py benches/powerup.sp
+	@mkdir -p $(@D)
+	POWERUP_US=700 signoff sim signoff/records.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
+	mv $@.part $@
 
 # LAYOUT PICTURE
 layout-png: $(GDS)

@@ -196,11 +196,11 @@ def held_tail_deck(includes, supply, tail, motional_amplitude, data):
     return (deck_head("hodxo held-tail transient", includes, supply) + blocks(tail)
             + resonator_pins(start_volts(motional_amplitude)) + pll_load() + f"""
 .control
-save {detected} {set_point} vclamp#branch vstart#branch
+save {detected} {set_point} vclamp#branch vstart#branch dp dn
 tran {number(STEP)} {number(stop)} {number(record_from)}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v({detected}) v({set_point}) i(vclamp) i(vstart)
+wrdata {data} v({detected}) v({set_point}) i(vclamp) i(vstart) v(dp) v(dn)
 .endc
 .end
 """)
@@ -221,9 +221,9 @@ echo "startup_ua = $&startup_ua"
 """)
 
 
-def sweep_deck(includes, supply, tail, vtoi_data, master_data):
+def sweep_deck(includes, supply, tail, vtoi_data, master_data, span=MASTER_SPAN):
     control = ampctl_node(OTA_OUTPUT, "xamp")
-    low, high = (factor * tail for factor in MASTER_SPAN)
+    low, high = (factor * tail for factor in span)
     step = (high - low) / (MASTER_POINTS - 1)
     return (deck_head("hodxo V-to-I and tail master", includes, supply) + blocks(tail)
             + resonator_pins() + pll_load() + f"""
@@ -327,6 +327,8 @@ class Evaluation:
     motional: float  # A, amplitude of the fundamental
     clamp: float  # A
     detected: float  # V
+    drain: float  # V, amplitude of the fundamental of dp - dn
+    drain_dc: float  # V, mean of dp and dn
 
 
 def held_tail_figures(trace, tail):
@@ -351,11 +353,15 @@ def held_tail_figures(trace, tail):
     grid, current = uniform(t, motional_current, last[0], last[-1], cycle)
     _, clamp = uniform(t, trace["i(vclamp)"], last[0], last[-1], cycle)
     _, held = uniform(t, detected, last[0], last[-1], cycle)
+    _, drain_p = uniform(t, trace["v(dp)"], last[0], last[-1], cycle)
+    _, drain_n = uniform(t, trace["v(dn)"], last[0], last[-1], cycle)
     motional = 2 * abs(np.mean(current * np.exp(-2j * np.pi * grid / cycle)))
+    drain = 2 * abs(np.mean((drain_p - drain_n) * np.exp(-2j * np.pi * grid / cycle)))
     return Evaluation(tail=tail, error=float(np.mean(error_last)),
                       change=float(np.mean(error_last) - np.mean(error_before)),
                       motional=float(motional), clamp=float(np.mean(clamp)),
-                      detected=float(np.mean(held)))
+                      detected=float(np.mean(held)), drain=float(drain),
+                      drain_dc=float(np.mean(drain_p + drain_n) / 2))
 
 
 def ota_output_at(control, itail, tail):
@@ -482,6 +488,9 @@ class RegulatedPoint:
     evaluations: int
     master_current: np.ndarray
     master_gate: np.ndarray
+    runs: list  # every settled Evaluation of the search
+    vtoi_control: np.ndarray  # V, forced OTA output
+    vtoi_current: np.ndarray  # A, into the tail master
 
 
 def note(text):
@@ -512,7 +521,7 @@ def held_tail_run(simulator, supply):
         data = f"{name}.txt"
         simulator.run(name, held_tail_deck(simulator.includes, supply, tail, motional, data))
         trace = read_wrdata(simulator.path(data), ["time", f"v({detected})", f"v({set_point})",
-                                                   "i(vclamp)", "i(vstart)"])
+                                                   "i(vclamp)", "i(vstart)", "v(dp)", "v(dn)"])
         return held_tail_figures(trace, tail)
 
     return evaluate
@@ -567,7 +576,7 @@ def search_tail(evaluate, supply, clamp):
                 f"{low * 1e6:.3f} uA") from failure
         raise
     nearest = min(evaluations, key=lambda item: abs(item.tail - tail))
-    return tail, nearest, runs
+    return tail, nearest, runs, evaluations
 
 
 def check_held_tail(deck, name, tail):
@@ -583,7 +592,7 @@ def check_held_tail(deck, name, tail):
 
 def regulated_point(simulator, supply):
     clamp = clamp_current(simulator, supply)
-    tail, nearest, count = search_tail(held_tail_run(simulator, supply), supply, clamp)
+    tail, nearest, count, settled = search_tail(held_tail_run(simulator, supply), supply, clamp)
 
     tag = supply_tag(supply)
     vtoi_data, master_data = f"vtoi_{tag}.txt", f"master_{tag}.txt"
@@ -598,7 +607,8 @@ def regulated_point(simulator, supply):
     return RegulatedPoint(supply=supply, tail=tail, clamp=clamp, control=control,
                           motional=nearest.motional, detected=nearest.detected,
                           evaluations=count, master_current=master["i-sweep"],
-                          master_gate=master["v(itail)"])
+                          master_gate=master["v(itail)"], runs=settled,
+                          vtoi_control=vtoi["v-sweep"], vtoi_current=vtoi["i(vamp)"])
 
 
 def core_impedance(simulator, supply, tail):

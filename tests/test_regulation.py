@@ -54,7 +54,7 @@ def test_held_tail_deck():
     assert "itail vdd itail 2.2e-05" in lines
     assert "xdummy itail_dummy itail_dummy 0 0 " + regulation.DUMMY_MASTER in lines
     assert "vstart motional3 xn pwl(0 2.9 0.1n 0)" in lines
-    assert "wrdata held.txt v(xamp.vpk) v(ibset) i(vclamp) i(vstart)" in lines
+    assert "wrdata held.txt v(xamp.vpk) v(ibset) i(vclamp) i(vstart) v(dp) v(dn)" in lines
     assert ".lib" not in deck
     assert deck.rstrip().endswith(".end")
 
@@ -107,7 +107,9 @@ def held_trace(error, drift, periods=20.25, points=200):
             "v(xamp.vpk)": 2.0 + error + drift * t + ripple,
             "v(ibset)": np.full_like(t, 2.0),
             "i(vclamp)": 33.7e-6 + 1e-6 * np.cos(2 * np.pi * F_BENCH * t),
-            "i(vstart)": 300e-6 * np.sin(2 * np.pi * F_BENCH * t)}
+            "i(vstart)": 300e-6 * np.sin(2 * np.pi * F_BENCH * t),
+            "v(dp)": 2.8 + 0.25 * np.cos(2 * np.pi * F_BENCH * t),
+            "v(dn)": 2.8 - 0.25 * np.cos(2 * np.pi * F_BENCH * t)}
 
 
 def test_held_tail_figures_of_a_known_trace():
@@ -117,6 +119,8 @@ def test_held_tail_figures_of_a_known_trace():
     assert evaluation.motional == pytest.approx(300e-6, rel=2e-3)
     assert evaluation.clamp == pytest.approx(33.7e-6, rel=1e-3)
     assert evaluation.detected == pytest.approx(2.01, abs=2e-5)
+    assert evaluation.drain == pytest.approx(0.5, rel=2e-3)
+    assert evaluation.drain_dc == pytest.approx(2.8, abs=1e-4)
     assert evaluation.tail == 20e-6
 
 
@@ -146,19 +150,21 @@ def fake_evaluate(root, calls, change=0.0):
     def evaluate(tail, motional):
         calls.append((tail, motional))
         return Evaluation(tail=tail, error=12e3 * (tail - root), change=change,
-                          motional=300e-6 * tail / root, clamp=34e-6, detected=2.0)
+                          motional=300e-6 * tail / root, clamp=34e-6, detected=2.0,
+                          drain=0.5 * tail / root, drain_dc=2.8)
     return evaluate
 
 
 def test_search_finds_the_root():
     calls = []
-    tail, nearest, count = regulation.search_tail(fake_evaluate(17.5e-6, calls), 3.0, 34e-6)
+    tail, nearest, count, settled = regulation.search_tail(fake_evaluate(17.5e-6, calls), 3.0, 34e-6)
     assert tail == pytest.approx(17.5e-6, rel=1e-3)
     assert count == len(calls)
     assert calls[0] == (pytest.approx(0.3 * 34e-6),
                         pytest.approx(regulation.MOTIONAL_PER_TAIL * 0.3 * 34e-6))
     assert calls[2][1] == pytest.approx(300e-6)  # scaled from the nearer end
     assert nearest.tail == pytest.approx(17.5e-6, rel=1e-3)
+    assert nearest in settled and len(settled) == count
 
 
 def test_search_without_enough_clamp_current_fails():
@@ -181,7 +187,7 @@ def test_search_restarts_an_unsettled_run_from_its_swing():
             evaluation.change, evaluation.motional = 10e-3, 123e-6
         return evaluation
 
-    tail, _, runs = regulation.search_tail(evaluate, 3.0, 34e-6)
+    tail, _, runs, _ = regulation.search_tail(evaluate, 3.0, 34e-6)
     assert tail == pytest.approx(17.5e-6, rel=1e-3)
     assert calls[1] == (calls[0][0], 123e-6)
     assert runs == len(calls) == 4
@@ -205,7 +211,7 @@ def test_search_keeps_a_slowly_drifting_end_for_its_sign():
             evaluation.change = evaluation.error / (regulation.SIGN_WINDOWS + 1)
         return evaluation
 
-    tail, _, runs = regulation.search_tail(evaluate, 3.0, 34e-6)
+    tail, _, runs, _ = regulation.search_tail(evaluate, 3.0, 34e-6)
     assert tail == pytest.approx(17.5e-6, rel=1e-3)
     assert [call[0] for call in calls].count(pytest.approx(34e-6)) == 1
 

@@ -1,0 +1,51 @@
+hodxo power-up from a supply ramp, de-Qed resonator
+{{includes}}
+
+* A looser tolerance, the trapezoidal rule and a longer step than the sign-off runs,
+* so that the record of some 50,000 periods ends in about two hours. Gear at this
+* tolerance stops on a too small step in the bias during the ramp.
+.option reltol=1e-3 method=trap
+
+.param supply={{supply}}
+
+* MACRO AND SUPPLY
+xdut vdd 0 xp xn clk hodxo
+vsupply ramp 0 pwl(0 0 1u {supply})
+rsupply ramp vdd 1
+
+* RESONATOR, Q = 50
+* The pads differ by 10 fF, so the ramp gives a differential seed.
+c0 xp xn 1p
+cpadp xp 0 0.50p
+cpadn xn 0 0.51p
+rm xp motional1 200
+lm motional1 motional2 20.7u
+cm motional2 xn 207f
+
+* PLL INPUT LOAD
+rpll clk pll 100
+cpll pll 0 150f
+xpn pllout pll 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpp pllout pll vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ENVELOPE METER
+* mean square of the drain difference over 100 ns, about 7 periods; it loads no node
+bsquare square 0 v=(v(xdut.dp)-v(xdut.dn))^2
+rsquare square mean_square 1k
+csquare mean_square 0 100p
+
+* TAIL GATE METER
+bgate gate 0 v=v({{tail_gate}})
+rgate gate gate_mean 1k
+cgate gate_mean 0 100p
+
+.options interp
+
+.control
+save mean_square gate_mean {{control}} {{detected}}
+tran {{record_step}} {{stop}} 0 {{max_step}}
+set wr_singlescale
+set wr_vecnames
+wrdata {{data}} v(mean_square) v(gate_mean) v({{control}}) v({{detected}})
+.endc
+.end
