@@ -2,9 +2,9 @@ hodxo power-up from a supply ramp, de-Qed resonator
 {{includes}}
 
 * A looser tolerance, the trapezoidal rule and a longer step than the sign-off runs,
-* so that the record of some 50,000 periods ends in about two hours. Gear at this
-* tolerance stops on a too small step in the bias during the ramp.
-.option reltol=1e-3 method=trap
+* so that the record of some 50,000 periods ends in about two hours. The start-up
+* node of the bias then stops the run on a too small step unless abstol is raised.
+.option reltol=1e-3 method=trap abstol=1e-10
 
 .param supply={{supply}}
 
