@@ -10,6 +10,7 @@ import numpy as np
 
 from hodxo import MeasurementError
 from hodxo import resonator
+from hodxo.decks import fill, include_lines
 from hodxo.ngspice import read_figures, read_wrdata
 from hodxo.pulling import zc_from_ac
 from hodxo.search import find_root, interpolate_zero
@@ -111,71 +112,32 @@ def number(value):
 
 
 def deck_head(title, includes, supply):
-    lines = [title] + [f".include {path}" for path in includes]
-    lines += ["", f".param supply={number(supply)}", "vdd vdd 0 {supply}"]
-    return "\n".join(lines) + "\n"
+    return fill("head.sp", title=title, includes=include_lines(includes), supply=number(supply))
 
 
 def blocks(tail):
     # Without a held tail the ampctl feeds the core as in the macro.
     if tail is None:
-        tail_lines = "vtail itail_amp itail 0\n"
+        tail_feed = "vtail itail_amp itail 0"
     else:
-        tail_lines = (f"vamp itail_amp itail_dummy 0\n"
-                      f"xdummy itail_dummy itail_dummy 0 0 {DUMMY_MASTER}\n"
-                      f"itail vdd itail {number(tail)}\n")
-    return f"""
-* BLOCKS
-xbias vdd 0 vgb iclamp_bias ibset ibsq ibota ibdet hodxo_bias
-vclamp iclamp_bias iclamp 0
-xamp vdd 0 dp dn iclamp ibset ibota ibdet itail_amp {AMPCTL}
-xcore vdd 0 xp xn dp dn itail vgb ibsq clk hodxo_core
-{tail_lines}
-* WIRE LOADS
-cwvg vgb 0 30f
-cwic iclamp 0 20f
-cwbs ibset 0 20f
-cwsq ibsq 0 30f
-cwot ibota 0 20f
-cwdt ibdet 0 20f
-cwit itail 0 30f
-cwdp dp 0 30f
-cwdn dn 0 30f
-"""
+        tail_feed = (f"vamp itail_amp itail_dummy 0\n"
+                     f"xdummy itail_dummy itail_dummy 0 0 {DUMMY_MASTER}\n"
+                     f"itail vdd itail {number(tail)}")
+    return fill("blocks.sp", ampctl=AMPCTL, tail_feed=tail_feed)
 
 
 def resonator_pins(start=None):
-    text = f"""
-* RESONATOR PINS
-c0 xp xn {number(resonator.C0)}
-cpadp xp 0 {number(resonator.C_PAD)}
-cpadn xn 0 {number(resonator.C_PAD)}
-"""
+    pins = fill("resonator_pins.sp", c0=number(resonator.C0), c_pad=number(resonator.C_PAD))
     if start is None:
-        return text
-
-    # The series source holds Cm at the start swing in the operating point and
-    # drops to zero, so the branch rings from there. An .ic on the Cm node would
-    # also pull xp through Lm, which is a short at DC.
-    return text + f"""
-* MOTIONAL BRANCH, Q = {number(resonator.Q_BENCH)}
-rm xp motional1 {number(resonator.RM)}
-lm motional1 motional2 {number(resonator.lm(resonator.Q_BENCH))}
-cm motional2 motional3 {number(resonator.cm(resonator.Q_BENCH))}
-vstart motional3 xn pwl(0 {number(start)} 0.1n 0)
-"""
+        return pins
+    branch = fill("motional_branch.sp", q=number(resonator.Q_BENCH), rm=number(resonator.RM),
+                  lm=number(resonator.lm(resonator.Q_BENCH)),
+                  cm=number(resonator.cm(resonator.Q_BENCH)), start=number(start))
+    return pins + "\n" + branch
 
 
 def pll_load():
-    return """
-* PLL INPUT LOAD
-* on its own supply, so that it stays out of the macro's power
-vpll vpll 0 {supply}
-rpll clk pll 100
-cpll pll 0 150f
-xpn pllout pll 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpp pllout pll vpll vpll sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-"""
+    return fill("pll_load.sp")
 
 
 def start_volts(motional_amplitude):
@@ -189,127 +151,54 @@ def run_length():
     return stop, record_from
 
 
+def core_deck(name, title, includes, supply, tail, start=None, **values):
+    return fill(name, head=deck_head(title, includes, supply), blocks=blocks(tail),
+                resonator_pins=resonator_pins(start), pll_load=pll_load(), **values)
+
+
 def held_tail_deck(includes, supply, tail, motional_amplitude, data):
-    detected = ampctl_node(DETECTED, "xamp")
-    set_point = ampctl_node(SET_POINT, "xamp")
     stop, record_from = run_length()
-    return (deck_head("hodxo held-tail transient", includes, supply) + blocks(tail)
-            + resonator_pins(start_volts(motional_amplitude)) + pll_load() + f"""
-.control
-save {detected} {set_point} vclamp#branch vstart#branch dp dn
-tran {number(STEP)} {number(stop)} {number(record_from)}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v({detected}) v({set_point}) i(vclamp) i(vstart) v(dp) v(dn)
-.endc
-.end
-""")
+    return core_deck("held_tail.sp", "hodxo held-tail transient", includes, supply, tail,
+                     start=start_volts(motional_amplitude),
+                     detected=ampctl_node(DETECTED, "xamp"),
+                     set_point=ampctl_node(SET_POINT, "xamp"), step=number(STEP),
+                     stop=number(stop), record_from=number(record_from), data=data)
 
 
 def clamp_deck(includes, supply):
-    return (deck_head("hodxo clamp current at zero swing", includes, supply) + blocks(None)
-            + resonator_pins() + pll_load() + """
-.control
-save vclamp#branch vtail#branch
-op
-let clamp_ua = 1e6*vclamp#branch
-let startup_ua = 1e6*vtail#branch
-echo "clamp_ua = $&clamp_ua"
-echo "startup_ua = $&startup_ua"
-.endc
-.end
-""")
+    return core_deck("clamp.sp", "hodxo clamp current at zero swing", includes, supply, None)
 
 
 def sweep_deck(includes, supply, tail, vtoi_data, master_data, span=MASTER_SPAN):
-    control = ampctl_node(OTA_OUTPUT, "xamp")
     low, high = (factor * tail for factor in span)
     step = (high - low) / (MASTER_POINTS - 1)
-    return (deck_head("hodxo V-to-I and tail master", includes, supply) + blocks(tail)
-            + resonator_pins() + pll_load() + f"""
-* FORCED OTA OUTPUT
-vforce {control} 0 0
-
-.control
-save vamp#branch itail
-dc vforce 0 {number(supply)} {number(SWEEP_STEP)}
-set wr_singlescale
-set wr_vecnames
-wrdata {vtoi_data} i(vamp)
-dc itail {number(low)} {number(high)} {number(step)}
-wrdata {master_data} v(itail)
-.endc
-.end
-""")
+    return core_deck("sweep.sp", "hodxo V-to-I and tail master", includes, supply, tail,
+                     control=ampctl_node(OTA_OUTPUT, "xamp"), rail=number(supply),
+                     sweep_step=number(SWEEP_STEP), vtoi_data=vtoi_data, low=number(low),
+                     high=number(high), step=number(step), master_data=master_data)
 
 
 def zc_deck(includes, supply, tail, data):
     low, high = resonator.F0 - AC_SPAN / 2, resonator.F0 + AC_SPAN / 2
-    return (deck_head("hodxo Zc at a held tail", includes, supply) + blocks(tail)
-            + resonator_pins() + pll_load() + f"""
-* TEST CURRENT INTO XP, OUT OF XN
-iac xn xp dc 0 ac 1
-
-.control
-save xp xn dp dn
-op
-let vds_p = v(dp)-v(xp)
-let vds_n = v(dn)-v(xn)
-echo "vds_p = $&vds_p"
-echo "vds_n = $&vds_n"
-ac lin {AC_POINTS} {number(low)} {number(high)}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(xp) v(xn)
-.endc
-.end
-""")
+    return core_deck("zc.sp", "hodxo Zc at a held tail", includes, supply, tail,
+                     points=AC_POINTS, low=number(low), high=number(high), data=data)
 
 
 def noise_deck(includes, supply, tail, data):
-    # sqrnoise keeps every density in V^2/Hz, so that a negative contribution stays
-    # visible instead of turning into nan. The ascii raw file keeps the contribution
-    # names that hold spaces.
-    return (deck_head("hodxo core noise at a held tail", includes, supply) + blocks(tail)
-            + resonator_pins() + pll_load() + f"""
-* TEST CURRENT INTO XP, OUT OF XN
-iac xn xp dc 0 ac 1
-
-.control
-ac lin 1 {number(PORT_FREQUENCY)} {number(PORT_FREQUENCY)}
-let port_ohm = real(v(xp)-v(xn))
-echo "port_ohm = $&port_ohm"
-set sqrnoise
-noise v(xp,xn) iac dec {NOISE_POINTS} {number(NOISE_START)} {number(NOISE_STOP)} 1
-setplot noise1
-set filetype=ascii
-write {data}
-.endc
-.end
-""")
+    return core_deck("noise.sp", "hodxo core noise at a held tail", includes, supply, tail,
+                     port_frequency=number(PORT_FREQUENCY), points=NOISE_POINTS,
+                     low=number(NOISE_START), high=number(NOISE_STOP), data=data)
 
 
 def macro_deck(includes, supply, control, detected, motional_amplitude, data):
-    control_node = ampctl_node(OTA_OUTPUT, "xdut.xamp")
-    detected_node = ampctl_node(DETECTED, "xdut.xamp")
-    # The detector hold node starts at its regulated level too. Charging it from
-    # zero would pull the slow OTA output away before the swing is sensed.
-    return (deck_head("hodxo whole macro from its regulated point", includes, supply) + """
-* MACRO
-xdut vdd 0 xp xn clk hodxo
-""" + resonator_pins(start_volts(motional_amplitude)) + pll_load() + f"""
-* REGULATED POINT
-.ic v({control_node})={number(control)} v({detected_node})={number(detected)}
-
-.control
-save vdd#branch {MACRO_TAIL}
-tran {number(MACRO_STEP)} {number(MACRO_STOP)} {number(MACRO_STOP - MACRO_WINDOW)}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} i(vdd) v({MACRO_TAIL})
-.endc
-.end
-""")
+    return fill("macro.sp",
+                head=deck_head("hodxo whole macro from its regulated point", includes, supply),
+                resonator_pins=resonator_pins(start_volts(motional_amplitude)),
+                pll_load=pll_load(), control_node=ampctl_node(OTA_OUTPUT, "xdut.xamp"),
+                control=number(control), detected_node=ampctl_node(DETECTED, "xdut.xamp"),
+                detected=number(detected), tail_gate=MACRO_TAIL, step=number(MACRO_STEP),
+                stop=number(MACRO_STOP), record_from=number(MACRO_STOP - MACRO_WINDOW),
+                data=data)
 
 
 # MEASUREMENTS

@@ -1,0 +1,5 @@
+{{title}}
+{{includes}}
+
+.param supply={{supply}}
+vdd vdd 0 {supply}
