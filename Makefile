@@ -5,6 +5,7 @@ PDK := ihp-sg13g2
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/installed
+DOC_STAMP := $(VENV)/installed-doc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -17,7 +18,7 @@ SIMNET := build/extracted/hodxo_core.sim.spice
 
 POWERUP_CORNERS := tt ss_cold
 
-.PHONY: all netlists test pytest rules layout-png signoff powerup clean $(addprefix sim-,$(BENCHES))
+.PHONY: all netlists test pytest rules layout-png curves signoff powerup clean $(addprefix sim-,$(BENCHES))
 
 all: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
 
@@ -87,6 +88,20 @@ build/powerup/%.log: $(VENV_STAMP) netlists $(SIMNET) benches/powerup.py benches
 # LAYOUT PICTURE
 layout-png: $(GDS)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot.py $< doc/hodxo_core_layout.png
+
+# DATASHEET CURVES
+# Only this target installs matplotlib into the venv. CI and the benches never import it.
+SIGNOFF_RUN ?= build/signoff/hodxo
+POWERUP_RUN ?= build/powerup
+
+$(DOC_STAMP): $(VENV_STAMP)
+	$(PYTHON) -m pip install -q -e ".[doc]"
+	touch $@
+
+curves: $(DOC_STAMP)
+	@test -n "$(RUN_LABEL)" || { echo 'name the run, for example RUN_LABEL="signoff run of 2026-12-25 09:40 UTC"'; exit 1; }
+	$(PYTHON) doc/curves.py --signoff $(SIGNOFF_RUN) --powerup $(POWERUP_RUN) \
+		--run "$(RUN_LABEL)" $(if $(POWERUP_LABEL),--powerup-run "$(POWERUP_LABEL)") --out doc $(CURVES_OPTIONS)
 
 clean:
 	rm -rf build
