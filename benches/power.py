@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from hodxo import MeasurementError
+from hodxo.blocks import supply_currents
 from hodxo.ngspice import read_wrdata
 from hodxo.regulation import MACRO_TAIL, TAIL_DRIFT_PCT, Simulator, check_held_tail, macro_deck, \
     macro_figures, note, regulated_point
@@ -36,6 +37,11 @@ def main():
     print(f"tail_ua = {figures['tail_ua']:.4f}")
     print(f"tail_drift_pct = {figures['tail_drift_pct']:.4f}")
     print(f"ota_out_v = {point.control:.4f}")
+
+    # SUPPLY CURRENT BY BLOCK
+    currents = supply_currents(simulator, supply, point)
+    for block, current in currents.items():
+        print(f"{block}_ua = {current * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,40 @@
+hodxo OTA, transconductance and output admittance at the balanced input
+{{includes}}
+
+.param supply={{supply}}
+vdd vdd 0 {supply}
+
+* BIAS
+xbias vdd 0 vgb iclamp ibset ibsq ibota ibdet hodxo_bias
+xloadclamp iclamp iclamp 0 0 sg13_hv_nmos w=18u l=0.45u ng=2 m=1 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+xloadset ibset ibset 0 0 sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xloadsq ibsq ibsq 0 0 sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xloaddet ibdet ibdet 0 0 sg13_hv_nmos w=5u l=0.45u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+cwvg vgb 0 30f
+cwot ibota 0 20f
+
+* OTA
+xota vdd 0 inp inn ibota out hodxo_ota
+
+* INPUTS
+* The offset that balances the output current at the held level.
+vlevel level 0 {{level}}
+voffset plus level dc {{offset}} ac 1
+rinp plus inp {{gate_ohm}}
+rinn level inn {{gate_ohm}}
+
+* HELD OUTPUT
+vout out 0 dc {{control}} ac 0
+
+.control
+save out vout#branch
+ac dec {{points}} {{start}} {{stop}}
+set wr_singlescale
+set wr_vecnames
+wrdata {{transconductance}} i(vout)
+alter @voffset[acmag]=0
+alter @vout[acmag]=1
+ac dec {{points}} {{start}} {{stop}}
+wrdata {{admittance}} i(vout)
+.endc
+.end

@@ -138,6 +138,8 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 - Every MOS, in the macro and in the benches, carries its junction areas and perimeters, worked out from w and ng with 0.34 um of diffusion at the ends and 0.38 um between fingers.
 - pushing, power and phasenoise are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, power at 3.3 V and phasenoise at the corner's own supply. A run far from the set-point that still drifts slowly is kept for the sign of its error only.
 - duty holds the tail master at the regulated tail of tt, stated as tail_ua in benches/duty.sp. power at tt fails when the tail it finds lies more than 2% from that value, so the deck follows every change of the set-point.
+- power also runs hodxo_bias, hodxo_ampctl and hodxo_core for 2 us on three supply sources of the same voltage, wired as in the macro and started at the regulated point, and prints the mean supply current of each over the last microsecond (bias_ua, ampctl_ua, core_ua). The core's figure holds the squarer, which shares its supply pin.
+- hodxo/blocks.py measures the blocks of the amplitude loop alone for the model. The detector is driven at f0 through 800 ohm per drain and its amplitude steps up by 10%, which gives its gain, its time to 63% and its level against the set-point. The OTA gives gm and its output resistance and capacitance by AC with the output held, and its output current against input offset by a DC sweep. A DC sweep of the master current gives the current of one tail sink per unit of master current. No bench calls these runs yet.
 - The supply ramp of the system bench is fed through 1 ohm, and the two pads differ by 10 fF so that the ramp gives the differential seed that noise gives in silicon.
 
 ## Bench times
