@@ -76,13 +76,16 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 # POWER-UP RECORD
-# The whole macro from a supply ramp until the tail settles, 700 us a corner, about two
-# hours each; outside make test. Run with -j2.
+# The whole macro from a supply ramp, at about 14 s of CPU per us; outside make test,
+# run with -j2. The loop settles in about 400 us at tt. At ss_cold the model gives
+# about 1 ms, so that record ends before the tail settles.
+POWERUP_US_tt := 500
+POWERUP_US_ss_cold := 600
 powerup: $(addprefix build/powerup/,$(addsuffix .log,$(POWERUP_CORNERS)))
 
 build/powerup/%.log: $(VENV_STAMP) netlists $(SIMNET) benches/powerup.py benches/powerup.sp
 	@mkdir -p $(@D)
-	POWERUP_US=700 signoff sim signoff/records.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
+	POWERUP_US=$(POWERUP_US_$*) signoff sim signoff/records.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
 	mv $@.part $@
 
 # LAYOUT PICTURE

@@ -11,8 +11,8 @@ from hodxo.regulation import MACRO_TAIL, OTA_OUTPUT, DETECTED, Simulator, ampctl
     number, regulated_point, sweep_deck, supply_tag, tail_from_gate
 
 MACRO = Path("spice/hodxo.spice")
-STOP = float(os.environ.get("POWERUP_US", "700")) * 1e-6
-RECORD_STEP = 20e-9
+STOP_VARIABLE = "POWERUP_US"  # length of the run, set by make powerup
+RECORD_STEP = 20e-9  # of the record file
 MAX_STEP = 0.25e-9
 MASTER_SPAN = (0.2, 2.0)  # of the regulated tail, wide enough for the start-up tail
 SETTLED_PCT = 1.0
@@ -21,6 +21,9 @@ TAIL_WINDOW = 100e-6  # last part of the run for the ripple figure
 
 
 def main():
+    if STOP_VARIABLE not in os.environ:
+        raise MeasurementError(f"no {STOP_VARIABLE}, the length of the run in us")
+    stop = float(os.environ[STOP_VARIABLE]) * 1e-6
     simulator = Simulator.from_environment(MACRO)
     supply = float(os.environ["SIGNOFF_VDD"])
     point = regulated_point(simulator, supply)
@@ -38,8 +41,8 @@ def main():
     data = "powerup.txt"
     simulator.run("powerup", fill("powerup.sp", includes=include_lines(simulator.includes),
                                   supply=number(supply), tail_gate=MACRO_TAIL, control=control,
-                                  detected=detected, record_step=number(RECORD_STEP),
-                                  stop=number(STOP), max_step=number(MAX_STEP), data=data))
+                                  detected=detected, stop=number(stop),
+                                  max_step=number(MAX_STEP), data=data))
     trace = read_wrdata(simulator.path(data), ["time", "v(mean_square)", "v(gate_mean)",
                                                f"v({control})", f"v({detected})"])
     t = trace["time"]
@@ -60,9 +63,10 @@ def main():
     late = t >= t[-1] - TAIL_WINDOW
     crossings = int(np.count_nonzero(np.diff(np.sign(tail[t > t[-1] / 2] - point.tail)) != 0))
 
+    grid = np.arange(t[0], t[-1], RECORD_STEP)
+    columns = [tail * 1e6, envelope, trace[f"v({control})"], trace[f"v({detected})"]]
     np.savetxt(simulator.path("powerup.csv"),
-               np.column_stack([t * 1e6, tail * 1e6, envelope, trace[f"v({control})"],
-                                trace[f"v({detected})"]]),
+               np.column_stack([grid * 1e6] + [np.interp(grid, t, column) for column in columns]),
                header="time_us tail_ua envelope_v control_v detected_v", comments="",
                fmt="%.6g")
 

@@ -1,10 +1,13 @@
 hodxo power-up from a supply ramp, de-Qed resonator
 {{includes}}
 
-* A looser tolerance, the trapezoidal rule and a longer step than the sign-off runs,
-* so that the record of some 50,000 periods ends in about two hours. The start-up
-* node of the bias then stops the run on a too small step unless abstol is raised.
-.option reltol=1e-3 method=trap abstol=1e-10
+* A looser tolerance and a longer step than the sign-off runs, so that the record
+* of some 38,000 periods ends in about two hours. The start-up node of the bias
+* stops the run on a too small step unless abstol and itl4 are raised and the
+* print step equals the largest step; an interpolated output every 20 ns stops it
+* too. The trapezoidal rule is faster but stops there as well, and damped it reads
+* the swing 3% low.
+.option reltol=1e-3 method=gear abstol=1e-10 itl4=100
 
 .param supply={{supply}}
 
@@ -39,11 +42,9 @@ bgate gate 0 v=v({{tail_gate}})
 rgate gate gate_mean 1k
 cgate gate_mean 0 100p
 
-.options interp
-
 .control
 save mean_square gate_mean {{control}} {{detected}}
-tran {{record_step}} {{stop}} 0 {{max_step}}
+tran {{max_step}} {{stop}} 0 {{max_step}}
 set wr_singlescale
 set wr_vecnames
 wrdata {{data}} v(mean_square) v(gate_mean) v({{control}}) v({{detected}})

@@ -66,7 +66,7 @@ The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, 
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of signoff/hodxo_core.toml and signoff/hodxo.toml that .ci/run made on a clean clone on 2026-12-25, started 06:41 UTC (1051 s for `make` and `make test` on 8 cores). In every macro row hodxo_core is its extraction, made lighter as described under Layout, and hodxo_bias and hodxo_ampctl are schematics. signoff prints such mixed runs as "on the schematic", so the column "Core" says which netlist the core was. phase_noise and phase_noise_1k are model estimates fed by .noise (see the next section). The other rows of the model are not built yet.
+Every figure below comes from the whole `signoff run` of signoff/hodxo_core.toml and signoff/hodxo.toml that .ci/run made on a clean clone on 2026-12-25, started 09:02 UTC at commit 04f6d16 (1262 s for `make` and `make test` on 8 cores, beside two power-up records). Both ended SIGNOFF PASS. In every macro row hodxo_core is its extraction, made lighter as described under Layout, and hodxo_bias and hodxo_ampctl are schematics. signoff prints such mixed runs as "on the schematic", so the column "Core" says which netlist the core was. phase_noise and phase_noise_1k are model estimates fed by .noise, and the amplitude-loop, start-up and agreement rows come from the model fed by block runs (see the sections below). doc/datasheet.md gathers these figures with the main curves.
 
 hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the kit's KLayout deck and matches its schematic.
 
@@ -92,8 +92,11 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 | QL | | extracted | 862 | 820 | 910 | 880 | printed |
 | flicker corner fc (Hz) | | extracted | 1070 | 1250 | 765 | 1073 | printed |
 | phase_noise_1k, stretch (dBc/Hz) | at most -110 | extracted | -104.37 | -102.31 | -105.65 | -105.49 | missed, printed |
-| amp_loop_pm, amp_loop_overshoot, model_agreement | | | | | | | not built, pending |
-| startup_time (stretch) | | | | | | | not built |
+| amp_loop_pm, model (deg) | at least 55 | extracted | 83.1 | 82.7 | 86.7 | 80.0 | met |
+| amp_loop_overshoot, model, 10% step (%) | at most 10 | extracted | 0 | 0 | 0 | 0 | met |
+| amplitude-loop crossover, model (kHz) | | extracted | 2.51 | 2.63 | 1.43 | 3.55 | printed |
+| model_agreement, tail held at 24 uA (%) | at most 10 | extracted | 0.15 | 0.67 | 0.01 | 0.18 | met |
+| startup_time, model, stretch (us) | at most 300 | extracted | 206 | 237 | 706 | 154 | missed at ss_cold, printed |
 
 bias_start is a run of hodxo_bias alone, and the start-up tail comes from hodxo_ampctl, so neither involves the core. The regulated tail at tt rose by 3% on the extraction, from 20.12 to 20.71 uA, so benches/duty.sp now holds 20.65 uA, and power at tt finds 20.73 uA.
 
@@ -103,7 +106,9 @@ The pushing bench finds the regulated tail at each supply on its own. At tt the 
 
 phase_noise_1k misses its stretch bound by 4.3 to 7.7 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 860 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
 
-The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Rows still open stand in signoff/pending with the cause. The open parts are the rest of the Python model with its amplitude-loop, start-up and agreement benches, and the datasheet. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs.
+startup_time, also a stretch row, misses at ss_cold with 706 us. The resonator grows to the set-point in 23 to 29 us at every corner. The OTA then charges its discharged compensation capacitor to the regulated output with the current that the start-up error gives, and at ss_cold the start-up tail lies only 18% above the regulated one. The error there is 43 mV against 146 to 158 mV elsewhere, so the OTA gives 37 nA and needs 683 us. A larger OTA gm would shorten this but move the crossover, 3.55 kHz at ff_cold, towards the envelope pole (doc/design_review.rst, section Start-up and the amplitude loop).
+
+The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Every binding row is met at every corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
@@ -122,6 +127,21 @@ ngspice has no periodic noise analysis, so phase_noise is a model estimate fed b
 
 The kTF/(2Po) floor of the same thesis, equations 1.1 and 1.2, reads 6 dB lower and is not used. Because F already counts every source of the core against Rm, the lecture's Rtot/Rx factor is not applied again. The bench prints F, Po, QL, fc, the regulated tail and the three largest shares of the EMF, and its log names the devices behind those shares.
 
+## Amplitude loop and start-up model
+
+The rest of the model takes every parameter from block runs that the same bench makes at the same corner, after the regulated-point search. hodxo/amplitude.py, hodxo/amploop.py and hodxo/startup.py hold the equations, and hodxo/blocks.py the block runs.
+
+- Amplitude against tail. Above threshold the pair switches the tail current through the resonator, so an amplitude rises in proportion to the tail, A = S (Itail - Ith). S and Ith come from the two held-tail runs of the search at the regulated tail and at the start-up tail, the range the loop works over. The de-Qed runs stand for full Q because Rm is the same.
+- Amplitude loop. The loop gain is the detector's gain, times the OTA's gm into its output resistance and capacitance, the V-to-I gain at the regulated OTA output, the mirror ratio and the core's slope of drain swing against sink current. The envelope pole sits at f0/2Q = 19.2 kHz and the detector adds its own pole near 4 MHz. amploop prints the phase margin and the overshoot of a time response to a 10% step of the set-point, in which the OTA gives its measured large-signal current. The detector and core slopes multiplied agree within 1.6% with the slope of the OTA input error against the tail in the held-tail runs.
+- Full-Q start-up. startmodel takes the loop gain A = |Re(Zc)|/Rm at the start-up tail by AC, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current. The OTA then charges its compensation capacitor from zero to its regulated output with the current that the start-up error gives, and startup_us adds that time (review S3). startmodel also writes Zc at seven held tails for the datasheet.
+- Agreement. The agreement bench holds the tail master at 24 uA, between the regulated and the start-up tail at every corner (3% below the regulated tail of ss_hot), and runs a de-Qed transient there from the search's fixed first guess. It prints the model's motional current, the transient's, their difference and the motional current against the sink current.
+
+## Records outside CI
+
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 500 us and at ss_cold for 600 us (signoff/records.toml, benches/powerup.py). It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes two to three hours. The looser tolerance it needs is explained in doc/failure-powerup-timestep.md.
+
+`make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
+
 ## Set-up and test
 
 The project needs ngspice 45, xschem, Magic, a Python with KLayout's module at PYTHON_EXE (default /opt/eda/bin/python), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off command of this machine. Only a `signoff run` that ends SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
@@ -139,26 +159,29 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 - pushing, power and phasenoise are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, power at 3.3 V and phasenoise at the corner's own supply. A run far from the set-point that still drifts slowly is kept for the sign of its error only.
 - duty holds the tail master at the regulated tail of tt, stated as tail_ua in benches/duty.sp. power at tt fails when the tail it finds lies more than 2% from that value, so the deck follows every change of the set-point.
 - power also runs hodxo_bias, hodxo_ampctl and hodxo_core for 2 us on three supply sources of the same voltage, wired as in the macro and started at the regulated point, and prints the mean supply current of each over the last microsecond (bias_ua, ampctl_ua, core_ua). The core's figure holds the squarer, which shares its supply pin.
-- hodxo/blocks.py measures the blocks of the amplitude loop alone for the model. The detector is driven at f0 through 800 ohm per drain and its amplitude steps up by 10%, which gives its gain, its time to 63% and its level against the set-point. The OTA gives gm and its output resistance and capacitance by AC with the output held, and its output current against input offset by a DC sweep. A DC sweep of the master current gives the current of one tail sink per unit of master current. No bench calls these runs yet.
+- hodxo/blocks.py measures the blocks of the amplitude loop alone for the model. The detector is driven at f0 through 800 ohm per drain and its amplitude steps up by 10%, which gives its gain, its time to 63% and its level against the set-point. The OTA gives gm and its output resistance and capacitance by AC with the output held, and its output current against input offset by a DC sweep. A DC sweep of the master current gives the current of one tail sink per unit of master current. amploop, startmodel and agreement call these runs.
 - The supply ramp of the system bench is fed through 1 ohm, and the two pads differ by 10 fF so that the ramp gives the differential seed that noise gives in silicon.
 
 ## Bench times
 
-Wall-clock time of each run in the whole `signoff run` named above, with all eight cores busy, against the plan's budget:
+Wall-clock time of each run in the whole `signoff run` named above, with all eight cores busy and two power-up records running beside it, against the plan's budget:
 
 | Bench | Time per corner | Budget |
 |---|---|---|
-| coreloop (hodxo_core.toml) | 1 s | |
-| loopgain | 1 s or less | 10 s |
-| kick | 19 to 21 s | 60 s |
-| startup | 73 to 87 s | 60 s |
-| duty | 92 to 112 s, 93 to 108 s per mismatch sample | 90 s |
-| pushing | 192 to 252 s | 8 min |
-| power (tt only) | 416 s | 5 min |
-| phasenoise | 97 to 150 s | |
-| system | 118 to 160 s | 3 min |
-| biasstart | 3 to 4 s | 20 s |
+| coreloop (hodxo_core.toml) | 2 s | |
+| loopgain | 1 s | 10 s |
+| kick | 27 to 38 s | 60 s |
+| startup | 110 to 121 s | 60 s |
+| duty | 140 to 177 s, 104 to 129 s per mismatch sample | 90 s |
+| pushing | 281 to 334 s | 8 min |
+| power (tt only) | 484 s | 5 min |
+| phasenoise | 97 to 156 s | 5 min |
+| system | 126 to 161 s | 3 min |
+| biasstart | 4 to 7 s | 20 s |
+| amploop | 110 to 175 s | 2 min |
+| startmodel | 106 to 176 s | 1 min |
+| agreement | 135 to 192 s | 2 min |
 
-startup, duty and power run over their budgets when every core is busy. The time-outs of signoff/hodxo.toml (12 min for pushing, 8 min for system, 15 min for power) leave room for a loaded machine. In the same run signoff/hodxo_core.toml took about 30 s with its fault, the spec checks of signoff/hodxo.toml 886 s and its two faults 132 s, so `make` and `make test` took 1051 s (17.5 min) against the 30 min aimed at. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md). .ci/run prints these times for its own run.
+startup, duty, power, startmodel and some runs of amploop and agreement run over their budgets when every core is busy. Each of the last three repeats the regulated-point search, which takes 80 to 90 s alone. The time-outs of signoff/hodxo.toml (12 min for pushing, 8 min for system, 15 min for power, 10 min for the model benches) leave room for a loaded machine. In the same run the spec checks of signoff/hodxo.toml took 1089 s and its two faults 129 s, so `make` and `make test` took 1262 s (21 min) against the 30 min aimed at. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md). .ci/run prints these times for its own run.
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.
