@@ -158,7 +158,7 @@ Once hodxo_core was drawn, we ran the test of each serious finding again with th
    * - S1
      - phasenoise
      - -140.11, -138.68, -140.30 and -141.16 dBc/Hz at tt, ss_hot, ss_cold and ff_cold. 1 + F 9.8 to 13.3, Po 9.96 to 13.17 uW.
-     - -139.67, -138.33, -139.88 and -140.65 dBc/Hz. 1 + F 9.2 to 12.7, Po 9.1 to 12.4 uW. The least margin is 3.3 dB at ss_hot.
+     - -139.67, -138.33, -139.88 and -140.65 dBc/Hz. 1 + F 10.2 to 13.7, Po 9.1 to 12.4 uW. The least margin is 3.3 dB at ss_hot.
 
 Every finding still holds on the extraction. The wiring capacitance lowers the carrier frequency by about 0.3% (74.19 MHz at tt against 74.41) and raises the regulated tail at tt by 3%, so benches/duty.sp now holds 20.65 uA. The fault short_set_point still fails phase_noise in the same run.
 

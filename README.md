@@ -87,7 +87,7 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 | bias_start (uA) | at least 5 | | 16.89 | 19.28 | 12.48 | 16.00 | met |
 | phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | extracted | -139.67 | -138.33 | -139.88 | -140.65 | met |
 | regulated tail at the corner's supply (uA, master) | | extracted | 20.71 | 24.78 | 21.23 | 17.23 | printed |
-| 1 + F | | extracted | 10.79 | 12.47 | 12.69 | 9.16 | printed |
+| 1 + F | | extracted | 11.79 | 13.47 | 13.69 | 10.16 | printed |
 | Po (uW) | | extracted | 10.98 | 12.44 | 10.16 | 9.14 | printed |
 | QL | | extracted | 862 | 820 | 910 | 880 | printed |
 | flicker corner fc (Hz) | | extracted | 1070 | 1250 | 765 | 1073 | printed |

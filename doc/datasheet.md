@@ -25,7 +25,7 @@ hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radi
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
-| xp, xn | analog | resonator pins, the sources of the pair; each pin carries 0.5 pF of pad and bond capacitance to ground |
+| xp, xn | analog | resonator pins, the sources of the pair |
 | clk | output | CMOS clock into the PLL reference input |
 
 ## Operating conditions
@@ -34,7 +34,7 @@ hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radi
 |---|---|
 | Supply | 3.0 to 3.6 V |
 | Temperature | -40 to 125 C |
-| Resonator | Butterworth-Van Dyke branch at 76.8 MHz, Rm 200 ohm, unloaded Q 2000 (Lm 0.829 mH, Cm 5.18 fF), C0 1 pF |
+| Resonator | Butterworth-Van Dyke branch at 76.8 MHz, Rm 200 ohm, unloaded Q 2000 (Lm 0.829 mH, Cm 5.18 fF), C0 1 pF, 0.5 pF of pad and bond capacitance from each pin to ground |
 | Clock load | one sg13_hv inverter (2/0.45 um and 4/0.45 um) behind 100 ohm and 150 fF |
 | Corners | tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 125 C, rppd and cmim wcs), ss_cold (ss, 3.0 V, -40 C, wcs), ff_cold (ff, 3.6 V, -40 C, bcs) |
 
@@ -69,9 +69,9 @@ Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run 
 Every binding row is met at every corner. The two stretch rows are missed and gate nothing:
 
 - phase_noise_1k misses by 4.3 to 7.7 dB. At 1 kHz the Leeson term with a loaded Q near 860 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB.
-- startup_time misses at ss_cold only, with 706 us. The resonator grows to the set-point in 24 us there as at every corner, but the start-up tail lies only 18% above the regulated one, so the swing exceeds the set-point by just 43 mV and the OTA charges its 22 pF with 37 nA. Its output then needs 683 us to reach its regulated 1.155 V. A faster OTA would move the loop's crossover of 3.55 kHz at ff_cold towards the envelope pole of 19.2 kHz.
+- startup_time misses at ss_cold only, with 706 us. The resonator grows to the set-point in 24 us there (23 to 29 us at every corner), but the start-up tail lies only 18% above the regulated one, so the swing exceeds the set-point by just 43 mV and the OTA charges its 22 pF with 37 nA. Its output then needs 683 us to reach its regulated 1.155 V. A faster OTA would move the loop's crossover of 3.55 kHz at ff_cold towards the envelope pole of 19.2 kHz.
 
-The function rows run the whole macro from a supply ramp with the de-Qed resonator (Q = 50), whose pulling is 40 times that of the real one, so the clock runs near 74 MHz there. At full Q, Im(Zc) of 484 to 858 ohm at the regulated tail (pushing bench) pulls the carrier by -605 to -1072 ppm, which the PLL's divider takes up.
+The function rows run the whole macro from a supply ramp with the de-Qed resonator (Q = 50), whose pulling is 40 times that of the real one, so the clock runs near 74 MHz there. At full Q, Im(Zc) of 484 to 858 ohm at the regulated tail (pushing bench) pulls the carrier by -605 to -1072 ppm, a fixed offset that the PLL's division ratio must include.
 
 ## Model figures
 
@@ -80,7 +80,7 @@ The function rows run the whole macro from a supply ramp with the de-Qed resonat
 | regulated tail, master (uA) | 20.71 | 24.78 | 21.23 | 17.23 |
 | regulated motional current (uA) | 331 | 353 | 319 | 302 |
 | carrier power Po (uW) | 10.98 | 12.44 | 10.16 | 9.14 |
-| 1 + F | 10.79 | 12.47 | 12.69 | 9.16 |
+| 1 + F | 11.79 | 13.47 | 13.69 | 10.16 |
 | loaded Q | 862 | 820 | 910 | 880 |
 | flicker corner (Hz) | 1070 | 1250 | 765 | 1073 |
 | amplitude-loop crossover (kHz) | 2.51 | 2.63 | 1.43 | 3.55 |
