@@ -76,11 +76,11 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 # POWER-UP RECORD
-# The whole macro from a supply ramp, at about 14 s of CPU per us; outside make test,
-# run with -j2. The loop settles in about 400 us at tt. At ss_cold the model gives
-# about 1 ms, so that record ends before the tail settles.
-POWERUP_US_tt := 500
-POWERUP_US_ss_cold := 600
+# The whole macro from a supply ramp, at about 16 s of CPU per us; outside make test,
+# run with -j2. The loop settles in about 400 us at tt, and the model gives about 1 ms
+# at ss_cold, so that record shows the OTA's ramp only.
+POWERUP_US_tt := 400
+POWERUP_US_ss_cold := 300
 powerup: $(addprefix build/powerup/,$(addsuffix .log,$(POWERUP_CORNERS)))
 
 build/powerup/%.log: $(VENV_STAMP) netlists $(SIMNET) benches/powerup.py benches/powerup.sp

@@ -1,13 +1,9 @@
 hodxo power-up from a supply ramp, de-Qed resonator
 {{includes}}
 
-* A looser tolerance and a longer step than the sign-off runs, so that the record
-* of some 38,000 periods ends in about two hours. The start-up node of the bias
-* stops the run on a too small step unless abstol and itl4 are raised and the
-* print step equals the largest step; an interpolated output every 20 ns stops it
-* too. The trapezoidal rule is faster but stops there as well, and damped it reads
-* the swing 3% low.
-.option reltol=1e-3 method=gear abstol=1e-10 itl4=100
+* The sign-off tolerance holds, because looser ones stop the run on a too small
+* step in the bias while the squarer switches. More iterations per point help it.
+.option itl4=100
 
 .param supply={{supply}}
 

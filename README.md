@@ -108,7 +108,7 @@ phase_noise_1k misses its stretch bound by 4.3 to 7.7 dB. It is a stretch row an
 
 startup_time, also a stretch row, misses at ss_cold with 706 us. The resonator grows to the set-point in 23 to 29 us at every corner. The OTA then charges its discharged compensation capacitor to the regulated output with the current that the start-up error gives, and at ss_cold the start-up tail lies only 18% above the regulated one. The error there is 43 mV against 146 to 158 mV elsewhere, so the OTA gives 37 nA and needs 683 us. A larger OTA gm would shorten this but move the crossover, 3.55 kHz at ff_cold, towards the envelope pole (doc/design_review.rst, section Start-up and the amplitude loop).
 
-The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Every binding row is met at every corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs.
+The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Every binding row is met at every corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs. The fault ccomp_as_hold draws the OTA's compensation capacitor at the hold capacitor's size, about 2 pF, and must fail amp_loop_pm. It came after that run, and the next .ci/run on a clean clone (2026-12-25 from 09:38 UTC, commit efc837d, 1486 s beside two power-up records) caught it with 40.3 to 58.6 degrees, below 55 at three corners. That run gave every figure above again, digit for digit, and ended SIGNOFF PASS on both configurations.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
