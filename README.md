@@ -133,12 +133,12 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 - Amplitude against tail. Above threshold the pair switches the tail current through the resonator, so an amplitude rises in proportion to the tail, A = S (Itail - Ith). S and Ith come from the two held-tail runs of the search at the regulated tail and at the start-up tail, the range the loop works over. The de-Qed runs stand for full Q because Rm is the same.
 - Amplitude loop. The loop gain is the detector's gain, times the OTA's gm into its output resistance and capacitance, the V-to-I gain at the regulated OTA output, the mirror ratio and the core's slope of drain swing against sink current. The envelope pole sits at f0/2Q = 19.2 kHz and the detector adds its own pole near 4 MHz. amploop prints the phase margin and the overshoot of a time response to a 10% step of the set-point, in which the OTA gives its measured large-signal current. The detector and core slopes multiplied agree within 1.6% with the slope of the OTA input error against the tail in the held-tail runs.
-- Full-Q start-up. startmodel takes the loop gain A = |Re(Zc)|/Rm at the start-up tail by AC, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current. The OTA then charges its compensation capacitor from zero to its regulated output with the current that the start-up error gives, and startup_us adds that time (review S3). startmodel also writes Zc at seven held tails for the datasheet.
+- Full-Q start-up. startmodel takes the loop gain A = |Re(Zc)|/Rm at the start-up tail by AC, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current. The OTA then charges its compensation capacitor from zero to its regulated output with the current that the start-up error gives, and startup_us adds that time (review S3). startmodel also writes Zc at eight held tails for the datasheet.
 - Agreement. The agreement bench holds the tail master at 24 uA, between the regulated and the start-up tail at every corner (3% below the regulated tail of ss_hot), and runs a de-Qed transient there from the search's fixed first guess. It prints the model's motional current, the transient's, their difference and the motional current against the sink current.
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 500 us and at ss_cold for 600 us (signoff/records.toml, benches/powerup.py). It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes two to three hours. The looser tolerance it needs is explained in doc/failure-powerup-timestep.md.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes one and a half to two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives about 1 ms for the loop to settle at ss_cold, so that record shows the OTA's ramp but not the end of the takeover.
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 
