@@ -149,7 +149,7 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 
 ## Power-up record
 
-`make powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt for 500 us and at ss_cold for 600 us, and records the tail current, the drain swing envelope and the OTA output. The runs were started on 2026-12-25 at 09:15 UTC (ss_cold) and 09:36 UTC (tt) and had not ended when this datasheet was written.
+`make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt for 400 us and at ss_cold for 300 us, and records the tail current, the drain swing envelope and the OTA output. It runs at the sign-off tolerance, because looser ones stopped every earlier attempt on a too small step (doc/failure-powerup-timestep.md), and then needs more than 20 s of CPU per simulated microsecond. The runs of 2026-12-25 started at 09:58 UTC had not ended at 11:50 UTC, when this section was written, so no power-up record is shown yet. The model puts the takeover at tt near 180 us and the settling within 1% near 400 us. At ss_cold it gives about 1 ms, longer than the record.
 
 ## Not run
 
@@ -158,4 +158,5 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 - The extraction is capacitance only. Wire resistance, the isolated p-well's junction capacitance and the poly bodies' capacitance are not simulated.
 - ngspice has no periodic noise analysis, so the phase noise is an estimate from the core's linear .noise at the regulated point and the squarer's noise is not in it.
 - The full-Q amplitude is taken equal to the de-Qed one at the same tail, since Rm is the same. No transistor run uses the full-Q resonator for the amplitude.
+- No power-up record has ended yet (section Power-up record).
 - A whole-macro run at full Q was not made. It would need some 10 ms, about 800,000 periods.
