@@ -76,7 +76,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 # POWER-UP RECORD
-# The whole macro from a supply ramp, at about 16 s of CPU per us; outside make test,
+# The whole macro from a supply ramp, at over 20 s of CPU per us; outside make test,
 # run with -j2. The loop settles in about 400 us at tt, and the model gives about 1 ms
 # at ss_cold, so that record shows the OTA's ramp only.
 POWERUP_US_tt := 400

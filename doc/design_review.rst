@@ -119,7 +119,7 @@ The first cut was reviewed once it met every transistor row, with the tail held 
      - No transistor run shows the amplitude loop taking over after power-up, and the OTA slews for some 45 us from a discharged compensation capacitor.
      - Moderate
      - The start-up model adds the slewing time, and a power-up record runs the whole macro from a supply ramp at tt and ss_cold.
-     - startmodel at every corner of the README's run: growth 23 to 29 us and slewing 125 to 683 us, 154 to 706 us in all (stretch row startup_time, missed at ss_cold). The power-up record at tt and ss_cold is in doc/datasheet.md, section Power-up record.
+     - startmodel at every corner of the README's run: growth 23 to 29 us and slewing 125 to 683 us, 154 to 706 us in all (stretch row startup_time, missed at ss_cold). The power-up record at tt and ss_cold (`make powerup`) has not ended yet, and doc/datasheet.md, section Power-up record, says where it stands.
    * - S4
      - The plan's F near 10 and regulated tail of 2 x 450 uA were assumptions that no bench measured, so phase_noise stood unbuilt while the rest closed.
      - Moderate
@@ -264,4 +264,4 @@ S3 estimated 45 us of OTA slewing at 25 mV/us, the OTA's full 0.5 uA into 20 pF.
 - startmodel at every corner gives 154 to 706 us. The stretch row startup_time (at most 300 us) is missed at ss_cold only, and gates nothing.
 - amploop gives a phase margin of 80.0 to 86.7 degrees and no overshoot for a 10% step, with crossovers of 1.43 to 3.55 kHz below the plan's 4 kHz.
 - A larger OTA gm would shorten the ramp in proportion. Tripling it would bring ss_cold near 250 us, but the model then puts the crossover at ff_cold at 9.7 kHz, half the envelope pole, with 63 degrees of margin and 6% overshoot, well past the plan's 4 kHz. startup_time is a stretch row, so we kept the OTA.
-- The power-up record (`make powerup`) runs the whole macro from a supply ramp with the de-Qed resonator, on transistors. doc/datasheet.md shows it and names its runs.
+- The power-up record (`make powerup`) runs the whole macro from a supply ramp with the de-Qed resonator, on transistors. At the sign-off tolerance it needs more than 20 s of CPU per simulated microsecond, and its first runs at that tolerance had not ended when this was written.

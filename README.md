@@ -138,7 +138,7 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes one and a half to two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives about 1 ms for the loop to settle at ss_cold, so that record shows the OTA's ramp but not the end of the takeover.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes more than 20 s of CPU per simulated microsecond, so well over two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives about 1 ms for the loop to settle at ss_cold, so that record shows the OTA's ramp but not the end of the takeover.
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 
