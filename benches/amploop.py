@@ -11,13 +11,6 @@ from hodxo.regulation import Simulator, note, regulated_point
 FREQUENCIES = np.logspace(0, 6, 121)  # Hz, for the Bode record
 
 
-def vtoi_gain(control, vtoi_control, vtoi_current):
-    # master current per volt of OTA output at the regulated output
-    slope = np.gradient(np.asarray(vtoi_current, dtype=float),
-                        np.asarray(vtoi_control, dtype=float))
-    return float(np.interp(control, vtoi_control, slope))
-
-
 def main():
     simulator = Simulator.from_environment()
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -31,14 +24,7 @@ def main():
     mirror = blocks.mirror_ratio(simulator, supply, point.tail)
     drain_law = law_from_runs(point.runs, point.tail, "drain")
 
-    loop = amploop.Loop(detector_gain=detector.gain,
-                        detector_time_constant=detector.time_constant,
-                        ota_gm=ota.gm, ota_output_resistance=ota.output_resistance,
-                        ota_capacitance=ota.capacitance,
-                        vtoi_gain=vtoi_gain(point.control, point.vtoi_control,
-                                            point.vtoi_current),
-                        mirror_ratio=mirror, core_slope=drain_law.slope / mirror,
-                        envelope_pole=amploop.envelope_pole())
+    loop = amploop.from_blocks(point, detector, ota, mirror, drain_law)
     amploop.check(loop)
 
     # MARGIN AND STEP

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from hodxo import MeasurementError
-from hodxo import blocks, phasenoise, resonator, startup
+from hodxo import amploop, blocks, phasenoise, resonator, startup
+from hodxo.amplitude import law_from_runs
 from hodxo.ngspice import read_raw
 from hodxo.regulation import Simulator, core_impedance, noise_deck, note, regulated_point, \
     supply_tag
@@ -38,28 +39,61 @@ def main():
     emf = phasenoise.core_noise(*read_raw(simulator.path(data))).at(resonator.F0)
     thermal = startup.thermal_motional(emf, temperature)
 
-    # GROWTH AND SLEWING
+    # LOOP BLOCKS
+    detector = blocks.detector(simulator, supply, nearest.drain_dc, nearest.drain)
     ota = blocks.ota(simulator, supply, level, point.control)
-    current = startup.ota_current_at(start.error, ota.input_offset, ota.output_current)
-    growth = startup.growth_time(loop_gain, thermal, point.motional)
-    slewing = startup.slewing_time(ota.capacitance, point.control, current)
-    time, amplitude, output = startup.envelope(thermal, point.motional, start.motional,
-                                               loop_gain, ota.capacitance, point.control,
-                                               current)
-    np.savetxt(simulator.path("envelope.csv"),
-               np.column_stack([time * 1e6, amplitude * 1e6, output]),
-               header="time_us motional_ua control_v", comments="", fmt="%.6g")
+    mirror = blocks.mirror_ratio(simulator, supply, point.tail)
+    loop = amploop.from_blocks(point, detector, ota, mirror,
+                               law_from_runs(point.runs, point.tail, "drain"))
+    amploop.check(loop)
+    system = startup.LargeSignalLoop(loop=loop, input_offset=ota.input_offset,
+                                     output_current=ota.output_current,
+                                     vtoi_control=point.vtoi_control,
+                                     vtoi_current=point.vtoi_current, tail=point.tail,
+                                     control=point.control)
 
-    print(f"startup_us = {(growth + slewing) * 1e6:.2f}")
+    # GROWTH
+    growth = startup.growth_time(loop_gain, thermal, point.motional)
+
+    # DEAD TIME
+    clamp_level = point.clamp_control
+    edge = startup.steering_edge(point.vtoi_control, point.vtoi_current, point.clamp)
+    current = startup.ota_current_at(start.error, ota.input_offset, ota.output_current)
+    dead = startup.dead_time(ota.capacitance, clamp_level, edge, current)
+
+    # APPROACH
+    start_tail = system.master(clamp_level)
+    followed = startup.envelope_lag(point.tail, start_tail, dead, loop.envelope_pole)
+    run = startup.approach(system, max(clamp_level, edge), followed)
+    approach = startup.settling_time(run[0], run[3], point.tail)
+    crossover = amploop.crossover(loop)
+    estimate = startup.approach_estimate(start_tail / point.tail, crossover)
+
+    time, motional, control, tail = startup.envelope(
+        thermal, loop_gain, growth, dead, clamp_level, edge, system, run,
+        law_from_runs(point.runs, point.tail, "motional"), approach)
+    np.savetxt(simulator.path("envelope.csv"),
+               np.column_stack([time * 1e6, motional * 1e6, control, tail * 1e6]),
+               header="time_us motional_ua control_v tail_ua", comments="", fmt="%.6g")
+
+    print(f"startup_us = {(growth + dead + approach) * 1e6:.2f}")
     print(f"growth_us = {growth * 1e6:.3f}")
-    print(f"slewing_us = {slewing * 1e6:.2f}")
+    print(f"dead_us = {dead * 1e6:.2f}")
+    print(f"approach_us = {approach * 1e6:.2f}")
+    print(f"approach_estimate_us = {estimate * 1e6:.2f}")
+    print(f"tail_ratio = {start_tail / point.tail:.4f}")
+    print(f"clamp_v = {clamp_level:.4f}")
+    print(f"edge_v = {edge:.4f}")
+    print(f"crossover_hz = {crossover:.2f}")
     print(f"tau_us = {startup.growth_time_constant(loop_gain) * 1e6:.4f}")
     print(f"loop_gain = {loop_gain:.4f}")
-    print(f"startup_tail_ua = {start.tail * 1e6:.4f}")
+    print(f"startup_tail_ua = {start_tail * 1e6:.4f}")
+    print(f"regulated_tail_ua = {point.tail * 1e6:.4f}")
     print(f"thermal_na = {thermal * 1e9:.4f}")
     print(f"set_point_ua = {point.motional * 1e6:.2f}")
     print(f"start_error_mv = {start.error * 1e3:.3f}")
     print(f"ota_current_na = {current * 1e9:.3f}")
+    print(f"ota_c_pf = {ota.capacitance * 1e12:.3f}")
     print(f"ota_out_v = {point.control:.4f}")
 
 

@@ -33,8 +33,9 @@ GENERATOR = "doc/curves.py"
 PHASE_NOISE_FIGURES = ["pn_100k_dbc", "pn_1k_dbc", "noise_factor", "po_uw", "q_loaded",
                        "flicker_corner_hz"]
 POWERUP_FIGURES = ["regulated_tail_ua", "settle_us"]
+STARTUP_FIGURES = ["growth_us", "dead_us", "approach_us"]
 ZC_COLUMNS = ["tail_ua", "re_ohm", "im_ohm"]
-ENVELOPE_COLUMNS = ["time_us", "motional_ua", "control_v"]
+ENVELOPE_COLUMNS = ["time_us", "motional_ua", "control_v", "tail_ua"]
 LOOP_COLUMNS = ["frequency_hz", "magnitude_db", "phase_deg"]
 POWERUP_COLUMNS = ["time_us", "tail_ua", "envelope_v", "control_v", "detected_v"]
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
@@ -155,6 +156,15 @@ def duty_samples(spec):
     return np.array([samples[number] for number in sorted(samples)])
 
 
+# START-UP MODEL
+def startup_runs(spec):
+    tables = corner_tables(Path(spec) / "startmodel", "envelope.csv", ENVELOPE_COLUMNS)
+    for corner, table in tables.items():
+        table.update(read_figures(Path(spec) / "startmodel" / corner / "command.log",
+                                  STARTUP_FIGURES))
+    return tables
+
+
 # POWER-UP
 def powerup_records(root):
     records = {}
@@ -228,17 +238,26 @@ def draw_zc_tail(spec, path, label):
 
 
 def draw_startup(spec, path, label):
-    tables = corner_tables(Path(spec) / "startmodel", "envelope.csv", ENVELOPE_COLUMNS)
-    figure, (motional_axis, control_axis) = new_figure(2)
-    for corner, table in tables.items():
-        motional_axis.semilogy(table["time_us"], table["motional_ua"], color=color(corner),
-                               label=corner)
-        control_axis.plot(table["time_us"], table["control_v"], color=color(corner))
+    runs = startup_runs(spec)
+    figure, (motional_axis, control_axis, tail_axis) = new_figure(3)
+    for corner, run in runs.items():
+        motional_axis.semilogy(run["time_us"], run["motional_ua"], color=color(corner),
+                               label=f"{corner}, {run['growth_us']:.0f} + {run['dead_us']:.0f} + "
+                                     f"{run['approach_us']:.0f} us")
+        control_axis.plot(run["time_us"], run["control_v"], color=color(corner))
+        tail_axis.plot(run["time_us"], run["tail_ua"], color=color(corner))
+
+        # ends of the growth and of the dead time
+        for boundary in (run["growth_us"], run["growth_us"] + run["dead_us"]):
+            for axis in (motional_axis, control_axis, tail_axis):
+                axis.axvline(boundary, color=color(corner), linestyle=":", linewidth=0.8)
     motional_axis.set_ylabel("motional current (uA)")
     control_axis.set_ylabel("OTA output (V)")
-    control_axis.set_xlabel("time (us)")
-    control_axis.set_xlim(left=0)
-    motional_axis.set_title("Start-up envelope at full Q, model", fontsize=9)
+    tail_axis.set_ylabel("tail, master (uA)")
+    tail_axis.set_xlabel("time (us)")
+    tail_axis.set_xlim(left=0)
+    motional_axis.set_title("Start-up at full Q, model: growth + dead time + approach",
+                            fontsize=9)
     motional_axis.legend(loc="lower right", ncol=2)
     save(figure, path, label)
 

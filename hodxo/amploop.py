@@ -54,6 +54,22 @@ class Loop:
         return -sum(np.degrees(np.arctan(omega / pole)) for pole in self.poles())
 
 
+def vtoi_gain(control, vtoi_control, vtoi_current):
+    # master current per volt of OTA output at the regulated output
+    slope = np.gradient(np.asarray(vtoi_current, dtype=float),
+                        np.asarray(vtoi_control, dtype=float))
+    return float(np.interp(control, vtoi_control, slope))
+
+
+def from_blocks(point, detector, ota, mirror, drain_law):
+    return Loop(detector_gain=detector.gain, detector_time_constant=detector.time_constant,
+                ota_gm=ota.gm, ota_output_resistance=ota.output_resistance,
+                ota_capacitance=ota.capacitance,
+                vtoi_gain=vtoi_gain(point.control, point.vtoi_control, point.vtoi_current),
+                mirror_ratio=mirror, core_slope=drain_law.slope / mirror,
+                envelope_pole=envelope_pole())
+
+
 def check(loop):
     for name, value in vars(loop).items():
         if name == "vtoi_gain":
@@ -77,7 +93,7 @@ def phase_margin(loop):
 
 # TIME RESPONSE
 # The set-point steps by 10% of the amplitude. The OTA gives its own large-signal current,
-# so a step that slews it shows. The other blocks are taken as linear about the point.
+# so a step beyond its linear range shows. The other blocks are taken as linear about the point.
 def step_response(loop, amplitude, input_offset=None, output_current=None):
     check(loop)
     if input_offset is None:

@@ -166,7 +166,8 @@ def held_tail_deck(includes, supply, tail, motional_amplitude, data):
 
 
 def clamp_deck(includes, supply):
-    return core_deck("clamp.sp", "hodxo clamp current at zero swing", includes, supply, None)
+    return core_deck("clamp.sp", "hodxo clamp current at zero swing", includes, supply, None,
+                     control=ampctl_node(OTA_OUTPUT, "xamp"))
 
 
 def sweep_deck(includes, supply, tail, vtoi_data, master_data, span=MASTER_SPAN):
@@ -371,6 +372,7 @@ class RegulatedPoint:
     supply: float
     tail: float  # A, into the core's tail master
     clamp: float  # A
+    clamp_control: float  # V, OTA output at zero swing
     control: float  # V, OTA output
     motional: float  # A, from the evaluation nearest the root
     detected: float  # V
@@ -386,15 +388,15 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def clamp_current(simulator, supply):
+def zero_swing(simulator, supply):
     tag = supply_tag(supply)
     log = simulator.run(f"clamp_{tag}", clamp_deck(simulator.includes, supply))
-    figures = read_figures(log, ["clamp_ua", "startup_ua"])
+    figures = read_figures(log, ["clamp_ua", "startup_ua", "control_v"])
     if figures["clamp_ua"] <= 0:
         raise MeasurementError(f"clamp current is {figures['clamp_ua']:.3f} uA, bias is off")
     note(f"{supply:.2f} V: clamp {figures['clamp_ua']:.3f} uA, "
-         f"start-up tail {figures['startup_ua']:.3f} uA")
-    return figures["clamp_ua"] * 1e-6
+         f"start-up tail {figures['startup_ua']:.3f} uA, OTA output {figures['control_v']:.3f} V")
+    return figures["clamp_ua"] * 1e-6, figures["control_v"]
 
 
 def held_tail_run(simulator, supply):
@@ -480,7 +482,7 @@ def check_held_tail(deck, name, tail):
 
 
 def regulated_point(simulator, supply):
-    clamp = clamp_current(simulator, supply)
+    clamp, clamp_control = zero_swing(simulator, supply)
     tail, nearest, count, settled = search_tail(held_tail_run(simulator, supply), supply, clamp)
 
     tag = supply_tag(supply)
@@ -493,8 +495,8 @@ def regulated_point(simulator, supply):
     note(f"{supply:.2f} V: regulated tail {tail * 1e6:.3f} uA after {count} transients, "
          f"OTA output {control:.3f} V")
     check_rails(control, supply)
-    return RegulatedPoint(supply=supply, tail=tail, clamp=clamp, control=control,
-                          motional=nearest.motional, detected=nearest.detected,
+    return RegulatedPoint(supply=supply, tail=tail, clamp=clamp, clamp_control=clamp_control,
+                          control=control, motional=nearest.motional, detected=nearest.detected,
                           evaluations=count, master_current=master["i-sweep"],
                           master_gate=master["v(itail)"], runs=settled,
                           vtoi_control=vtoi["v-sweep"], vtoi_current=vtoi["i(vamp)"])

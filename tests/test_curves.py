@@ -176,3 +176,45 @@ def test_powerup_without_settling_time_fails(tmp_path):
     powerup_run(tmp_path, "regulated_tail_ua = 20.7128\n")
     with pytest.raises(MeasurementError, match=r"tt/command.log: no figure settle_us"):
         curves.powerup_records(tmp_path)
+
+
+# START-UP MODEL
+ENVELOPE_HEADER = "time_us motional_ua control_v tail_ua\n"
+STARTUP_LOG = """3.00 V: clamp 24.969 uA, start-up tail 24.969 uA, OTA output 0.039 V
+startup_us = 820.00
+growth_us = 23.686
+dead_us = 500.00
+approach_us = 296.31
+"""
+
+
+def startup_run(spec, corner, log=STARTUP_LOG):
+    folder = spec / "startmodel" / corner
+    folder.mkdir(parents=True)
+    (folder / "envelope.csv").write_text(
+        ENVELOPE_HEADER + "0 1e-2 0.039 24.97\n23.7 318.8 0.039 24.97\n820 318.9 1.155 21.23\n")
+    (folder / "command.log").write_text(log)
+
+
+def test_startup_runs_with_their_phases(tmp_path):
+    startup_run(tmp_path, "ss_cold")
+    startup_run(tmp_path, "tt", STARTUP_LOG.replace("500.00", "120.00"))
+    runs = curves.startup_runs(tmp_path)
+    assert list(runs) == ["tt", "ss_cold"]
+    assert runs["tt"]["dead_us"] == pytest.approx(120)
+    assert runs["ss_cold"]["dead_us"] == pytest.approx(500)
+    assert runs["ss_cold"]["tail_ua"][-1] == pytest.approx(21.23)
+
+
+def test_startup_run_without_a_phase_fails(tmp_path):
+    startup_run(tmp_path, "tt", STARTUP_LOG.replace("dead_us = 500.00\n", ""))
+    with pytest.raises(MeasurementError, match=r"tt/command.log: no figure dead_us"):
+        curves.startup_runs(tmp_path)
+
+
+def test_envelope_without_the_tail_fails(tmp_path):
+    startup_run(tmp_path, "tt")
+    path = tmp_path / "startmodel" / "tt" / "envelope.csv"
+    path.write_text("time_us motional_ua control_v\n0 1e-2 0.039\n23.7 318.8 0.039\n")
+    with pytest.raises(MeasurementError, match="expected time_us motional_ua control_v tail_ua"):
+        curves.startup_runs(tmp_path)

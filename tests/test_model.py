@@ -38,12 +38,6 @@ def test_thermal_level_of_the_bare_resonator():
     assert (peak / math.sqrt(2)) ** 2 * resonator.lm() == pytest.approx(kt, rel=1e-9)
 
 
-def test_slewing_time_of_a_discharged_capacitor():
-    assert startup.slewing_time(20e-12, 1.5, 0.5e-6) == pytest.approx(60e-6)
-    with pytest.raises(MeasurementError, match="start-up error"):
-        startup.ota_current_at(0.8, [-0.5, 0.5], [-0.5e-6, 0.5e-6])
-
-
 # AMPLITUDE LAW
 def run(tail, motional):
     return Evaluation(tail=tail, error=0.0, change=0.0, motional=motional, clamp=34e-6,
@@ -101,7 +95,7 @@ def test_first_order_loop_has_no_overshoot():
     assert amploop.phase_margin(loop) > 85
 
 
-def test_slewing_ota_slows_the_step():
+def test_limited_ota_current_slows_the_step():
     loop = second_order(0.7)
     fast = amploop.step_response(loop, 1.0)
     offsets = np.linspace(-0.5, 0.5, 101)

@@ -106,7 +106,7 @@ The pushing bench finds the regulated tail at each supply on its own. At tt the 
 
 phase_noise_1k misses its stretch bound by 4.3 to 7.7 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 860 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
 
-startup_time, also a stretch row, misses at ss_cold with 706 us. The resonator grows to the set-point in 23 to 29 us at every corner. The OTA then charges its discharged compensation capacitor to the regulated output with the current that the start-up error gives, and at ss_cold the start-up tail lies only 18% above the regulated one. The error there is 43 mV against 146 to 158 mV elsewhere, so the OTA gives 37 nA and needs 683 us. A larger OTA gm would shorten this but move the crossover, 3.55 kHz at ff_cold, towards the envelope pole (doc/design_review.rst, section Start-up and the amplitude loop).
+startup_time, also a stretch row, misses at ss_cold with 706 us in that run. Its model counted the OTA's ramp from a discharged capacitor to the regulated output. The present model counts the growth, the dead time before the steering pair moves the tail and the loop's approach (section Amplitude loop and start-up model). `signoff sim signoff/hodxo.toml startmodel` on the same circuit gives 879 us at ss_cold and 361 us at tt, so the row is now missed at tt too. ss_hot and ff_cold were not run with the present model. At ss_cold the resonator grows to the set-point in 24 us. The OTA output then sits at 0.039 V, and the tail moves only from 0.925 V. The start-up tail lies only 18% above the regulated one, so the error is 43 mV, the OTA gives 37 nA into 22 pF and the dead time lasts 523 us. The approach takes 332 us, against 318 us by the first-order estimate at the 1.43 kHz crossover. At tt the three phases take 26, 98 and 237 us, with the start-up tail 1.63 times the regulated one and an estimate of 263 us for the approach. A clamp that held the OTA output at the edge of the steering range during the growth would remove most of the dead time.
 
 The shortest benches and pushing were also run outside CI at crossings of process, supply, temperature and the rppd and cmim corners, on the schematic before the core was drawn, and met every row there (doc/design_review.rst, section Crossings). They were not rerun on the extraction. Every binding row is met at every corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, and the layout fault pwell_ring_left_out fails lvs. The fault ccomp_as_hold draws the OTA's compensation capacitor at the hold capacitor's size, about 2 pF, and must fail amp_loop_pm. It came after that run, and the next .ci/run on a clean clone (2026-12-25 from 09:38 UTC, commit efc837d, 1486 s beside two power-up records) caught it with 40.3 to 58.6 degrees, below 55 at three corners. That run gave every figure above again, digit for digit, and ended SIGNOFF PASS on both configurations.
 
@@ -133,12 +133,17 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 - Amplitude against tail. Above threshold the pair switches the tail current through the resonator, so an amplitude rises in proportion to the tail, A = S (Itail - Ith). S and Ith come from the two held-tail runs of the search at the regulated tail and at the start-up tail, the range the loop works over. The de-Qed runs stand for full Q because Rm is the same.
 - Amplitude loop. The loop gain is the detector's gain, times the OTA's gm into its output resistance and capacitance, the V-to-I gain at the regulated OTA output, the mirror ratio and the core's slope of drain swing against sink current. The envelope pole sits at f0/2Q = 19.2 kHz and the detector adds its own pole near 4 MHz. amploop prints the phase margin and the overshoot of a time response to a 10% step of the set-point, in which the OTA gives its measured large-signal current. The detector and core slopes multiplied agree within 1.6% with the slope of the OTA input error against the tail in the held-tail runs.
-- Full-Q start-up. startmodel takes the loop gain A = |Re(Zc)|/Rm at the start-up tail by AC, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current. The OTA then charges its compensation capacitor from zero to its regulated output with the current that the start-up error gives, and startup_us adds that time (review S3). startmodel also writes Zc at eight held tails for the datasheet.
+- Full-Q start-up. startmodel counts three phases, and startup_us is their sum.
+  - Growth. The loop gain A = |Re(Zc)|/Rm comes from AC at the start-up tail, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current.
+  - Dead time. The OTA output must climb from where it sits at the end of the growth to the edge of the steering range before the tail moves. The clamp run of the search, the blocks at zero swing, prints where it sits. The edge is the output at which the search's V-to-I sweep has moved the tail 1% off the clamp current. The OTA charges the capacitance at its output with the current of its large-signal curve at the start-up error, the error of the search's run at the clamp.
+  - Approach. The large-signal loop is integrated in time from the edge until the tail stays within 1% of its regulated value. It holds the measured V-to-I curve, the OTA's large-signal curve and output resistance, the detector's gain and time constant, the mirror ratio, the envelope pole and the amplitude law. The envelope starts from the set-point and has moved towards the amplitude of the start-up tail for the length of the dead time.
+
+  The bench also prints the first-order estimate of the approach, ln((r - 1)/0.01)/(2 pi fc), with r the start-up tail over the regulated one and fc the loop's crossover. It writes the envelope (motional current, OTA output and tail against time) and Zc at eight held tails for the datasheet.
 - Agreement. The agreement bench holds the tail master at 24 uA, between the regulated and the start-up tail at every corner (3% below the regulated tail of ss_hot), and runs a de-Qed transient there from the search's fixed first guess. It prints the model's motional current, the transient's, their difference and the motional current against the sink current.
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes more than 20 s of CPU per simulated microsecond, so well over two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives about 1 ms for the loop to settle at ss_cold, so that record shows the OTA's ramp but not the end of the takeover.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes more than 20 s of CPU per simulated microsecond, so well over two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives 879 us for the tail to settle at ss_cold, so that record shows the dead time but not the end of the approach.
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 

@@ -69,7 +69,7 @@ Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run 
 Every binding row is met at every corner. The two stretch rows are missed and gate nothing:
 
 - phase_noise_1k misses by 4.3 to 7.7 dB. At 1 kHz the Leeson term with a loaded Q near 860 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB.
-- startup_time misses at ss_cold only, with 706 us. The resonator grows to the set-point in 24 us there (23 to 29 us at every corner), but the start-up tail lies only 18% above the regulated one, so the swing exceeds the set-point by just 43 mV and the OTA charges its 22 pF with 37 nA. Its output then needs 683 us to reach its regulated 1.155 V. A faster OTA would move the loop's crossover of 3.55 kHz at ff_cold towards the envelope pole of 19.2 kHz.
+- startup_time misses at ss_cold with 706 us. The model of that run counted the OTA's ramp from a discharged capacitor to its regulated output. The present model counts the growth, the dead time before the steering pair moves the tail and the loop's approach. A run of the startmodel bench alone on the same circuit gives 879 us at ss_cold (24, 523 and 332 us) and 361 us at tt (26, 98 and 237 us), so the row is missed at tt as well. At ss_cold the start-up tail lies only 18% above the regulated one, so the swing exceeds the set-point by just 43 mV and the OTA charges its 22 pF with 37 nA from 0.039 V to the edge of the steering range at 0.925 V. A clamp that held the OTA output at that edge during the growth would remove most of the dead time.
 
 The function rows run the whole macro from a supply ramp with the de-Qed resonator (Q = 50), whose pulling is 40 times that of the real one, so the clock runs near 74 MHz there. At full Q, Im(Zc) of 484 to 858 ohm at the regulated tail (pushing bench) pulls the carrier by -605 to -1072 ppm, a fixed offset that the PLL's division ratio must include.
 
@@ -92,7 +92,7 @@ The function rows run the whole macro from a supply ramp with the de-Qed resonat
 | core slope (V of drain swing per mA of sink current) | 1.60 | 1.63 | 1.63 | 1.53 |
 | loop gain at the start-up tail, for the growth | 4.29 | 4.56 | 4.62 | 4.01 |
 | growth from the thermal level (us) | 26.1 | 23.5 | 23.7 | 28.8 |
-| OTA slewing from a discharged capacitor (us) | 180 | 214 | 683 | 125 |
+| OTA ramp from zero to its regulated output, model of that run (us) | 180 | 214 | 683 | 125 |
 | amplitude law, slope and threshold (uA/uA, uA) | 18.2, 2.51 | 14.8, 0.88 | 16.6, 2.06 | 19.3, 1.59 |
 | motional current at 24 uA, model and transient (uA) | 391.4, 392.0 | 341.2, 338.9 | 364.9, 364.9 | 433.2, 434.0 |
 
@@ -101,7 +101,7 @@ The model is the hodxo package:
 - Amplitude against tail current is a current-limited law, A = S (Itail - Ith), through the held-tail transients at the regulated tail and at the start-up tail that the regulated-point search runs (hodxo/amplitude.py). The agreement bench holds the tail at 24 uA, between those two at every corner and 3% below the regulated tail of ss_hot, and runs a de-Qed transient there from a fixed first guess.
 - Phase noise is the zero-order Leeson model fed by .noise of the core at the regulated point (hodxo/phasenoise.py and the README).
 - Pulling is p = -(omega0 Cm/2) Im(Zc) (hodxo/pulling.py).
-- Full-Q start-up is the growth with tau = (Q/omega0)(2/(A - 1)) from the thermal level sqrt(2(4kTRm + EMF)/(4 Rm Lm)) to the regulated motional current, plus the time that the OTA needs to charge its compensation capacitor from zero to its regulated output with the current that the start-up error gives (hodxo/startup.py). A is |Re(Zc)|/Rm at the start-up tail by AC, and the EMF comes from .noise at that tail.
+- Full-Q start-up has three phases (hodxo/startup.py). The resonator grows with tau = (Q/omega0)(2/(A - 1)) from the thermal level sqrt(2(4kTRm + EMF)/(4 Rm Lm)) to the regulated motional current, where A is |Re(Zc)|/Rm at the start-up tail by AC and the EMF comes from .noise at that tail. In the dead time the OTA charges the capacitance at its output, with the current that the start-up error gives, from its level at zero swing to the edge where the V-to-I has moved the tail 1%. The approach integrates the large-signal loop in time, with the measured V-to-I and OTA curves, until the tail stays within 1% of its regulated value.
 - The amplitude loop multiplies the detector's gain, the OTA's gm into its output resistance and capacitance, the V-to-I gain, the mirror ratio and the core's slope, with the envelope pole at f0/2Q = 19.2 kHz and the detector's own pole (hodxo/amploop.py). The overshoot comes from a time response to a 10% step of the set-point, with the OTA's measured large-signal current. The detector and core slopes multiplied agree within 1.6% with the slope of the error against the tail in the held-tail runs.
 
 ## Area and supply current
@@ -133,7 +133,7 @@ Re(Zc) and Im(Zc) of the core at 76.8 MHz against the held tail current, from th
 
 ![Start-up](startup.png)
 
-The model's full-Q start-up: growth of the motional current from its thermal level, then the OTA's ramp from a discharged compensation capacitor.
+The model's full-Q start-up as that run drew it: growth of the motional current from its thermal level, then the OTA's ramp from a discharged compensation capacitor. The present model draws the tail as well and marks the ends of the growth and of the dead time.
 
 ![Amplitude loop](amploop.png)
 
@@ -149,7 +149,7 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 
 ## Power-up record
 
-`make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt for 400 us and at ss_cold for 300 us, and records the tail current, the drain swing envelope and the OTA output. It runs at the sign-off tolerance, because looser ones stopped every earlier attempt on a too small step (doc/failure-powerup-timestep.md), and then needs more than 20 s of CPU per simulated microsecond. The runs of 2026-12-25 started at 09:58 UTC had not ended at 11:50 UTC, when this section was written, so no power-up record is shown yet. The model puts the takeover at tt near 180 us and the settling within 1% near 400 us. At ss_cold it gives about 1 ms, longer than the record.
+`make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt for 400 us and at ss_cold for 300 us, and records the tail current, the drain swing envelope and the OTA output. It runs at the sign-off tolerance, because looser ones stopped every earlier attempt on a too small step (doc/failure-powerup-timestep.md), and then needs more than 20 s of CPU per simulated microsecond. The runs of 2026-12-25 started at 09:58 UTC had not ended at 11:50 UTC, when this section was written, so no power-up record is shown yet. The present model puts the end of the dead time at tt at 124 us and the settling within 1% at 361 us. At ss_cold it gives 547 and 879 us, longer than the record.
 
 ## Not run
 
