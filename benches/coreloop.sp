@@ -1,8 +1,8 @@
 hodxo_core loop gain alone at the smallest start-up tail
 
 * SMALLEST START-UP TAIL OF THE FOUR CORNERS
-* loopgain prints the start-up tail that hodxo_ampctl commands; ss_cold gives the least, 24.97 uA.
-.param itail_ua = 24.9
+* loopgain prints the start-up tail that hodxo_ampctl commands; ss_cold gives the least, 28.47 uA.
+.param itail_ua = 28.4
 
 * CORE
 xcore vdd 0 xp xn dp dn itail vgb ibsq clk hodxo_core

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 * The regulated master current at tt and 3.3 V, as the power bench finds it.
 * That bench fails when its finding moves away from this value.
 * iclamp and the detector currents go to dummies.
-.param tail_ua = 20.65
+.param tail_ua = 21.76
 itail vdd itail {tail_ua*1e-6}
 xdclamp iclamp iclamp 0 0 sg13_hv_nmos w=18u l=0.45u ng=2 m=1 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 xdset ibset ibset 0 0 sg13_hv_nmos w=6u l=0.45u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

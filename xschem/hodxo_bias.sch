@@ -303,13 +303,13 @@ C {devices/lab_pin.sym} 1000 780 2 0 {name=l54 sig_type=std_logic lab=vss}
 T {Iref / 4} 930 865 0 0 0.16 0.16 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=MP3
 l=2u
-w=80u
-ng=20
+w=92u
+ng=23
 m=1
-as=16.4p
-ad=15.2p
-ps=96.2u
-pd=87.6u
+as=18.08p
+ad=18.08p
+ps=105u
+pd=105u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -322,16 +322,16 @@ N 1300 -30 1300 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1300 -50 3 0 {name=l57 sig_type=std_logic lab=vdd}
 N 1300 0 1320 0 {lab=vdd}
 C {devices/lab_pin.sym} 1320 0 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {2 x Iref, tail start-up master} 1250 85 0 0 0.16 0.16 {layer=4}
+T {2.3 x Iref, 1.5 to 2.1 x the regulated tail} 1250 85 0 0 0.16 0.16 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=MPC3
 l=1u
-w=80u
-ng=20
+w=92u
+ng=23
 m=1
-as=16.4p
-ad=15.2p
-ps=96.2u
-pd=87.6u
+as=18.08p
+ad=18.08p
+ps=105u
+pd=105u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

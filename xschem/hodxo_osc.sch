@@ -10,9 +10,8 @@ T {Magic extracts no isolbox device, so LVS cannot match one.
 The isolated p-well is drawn in the layout.} 0 -400 0 0 0.2 0.2 {}
 T {COUPLING AND GATE BIAS} -130 104 0 0 0.4 0.4 {}
 T {k = Cc/(Cc + Cgate) near 0.85} -130 134 0 0 0.2 0.2 {}
-T {Rb Cc well below f0/1000} -130 152 0 0 0.2 0.2 {}
 T {PAIR} 540 -90 0 0 0.4 0.4 {}
-T {1.9 uA/um at start-up, the bias multiplier's density,
+T {the pair runs near the bias multiplier's density,
 so gm tracks 1/R of the rppd reference} 540 -60 0 0 0.2 0.2 {}
 T {LOADS} 540 -300 0 0 0.4 0.4 {}
 T {same rppd as the bias reference, so gm RL tracks;
@@ -22,6 +21,21 @@ T {x20 of itail each; L 1u, the pair's 1.8 V of Vds pays for degeneration} 540 2
 T {600 ohm under each sink, 12k under the master:
 gm Rs near 2 cuts the sink noise; more drop leaves
 the sinks in triode at ss, 3.0 V, 125 C and spoils pushing} 540 290 0 0 0.2 0.2 {}
+T {M1, M2: 360/0.45, 36 fingers; 2.0 uA/um at the start-up tail,
+near the multiplier's 1.9, gm 8 to 10 mS} 290 30 0 0 0.16 0.16 {layer=4}
+T {R1, R2: 59k rhigh, well to the sources at DC only} 510 70 0 0 0.16 0.16 {layer=4}
+T {C1, C2: 2.4 pF; k near 0.85 against the pair's gate} 170 -120 0 0 0.16 0.16 {layer=4}
+T {R3, R4: 118k rhigh; Rb Cc corner 0.56 MHz, f0/137} 170 60 0 0 0.16 0.16 {layer=4}
+T {R5, R6: RL 795 ohm rppd, as the bias R1} 290 -220 0 0 0.16 0.16 {layer=4}
+T {C3, C4: CL 1.54 pF;
+RL CL above the bound} 390 -220 0 0 0.16 0.16 {layer=4}
+T {M3, M4: 200/1, 20 fingers; x20 of M5} 290 250 0 0 0.16 0.16 {layer=4}
+T {R8, R9: 606 ohm rppd, gm Rs near 2} 290 350 0 0 0.16 0.16 {layer=4}
+T {M5: 10/1, the sink unit} 20 400 0 0 0.16 0.16 {layer=4}
+T {R7: 2.6k rppd} 30 220 0 0 0.16 0.16 {layer=4}
+T {C5: 0.6 pF; with the sink gates
+keeps the master's noise off 2 f0} 130 220 0 0 0.16 0.16 {layer=4}
+T {R10: 12k rppd, 20 x R8} 30 490 0 0 0.16 0.16 {layer=4}
 T {the master drop lifts itail about 0.3 V, so vref sits near 1.65 V} 130 455 0 0 0.2 0.2 {}
 N -260 0 -480 0 {lab=pw}
 N -480 0 -480 20 {lab=pw}

@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} 40 200 2 0 {name=l4 lab=vss}
 T {0.5 uA per unit} -60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 200 0 0 {name=MTURN
 l=4u
-w=2u
+w=1u
 ng=1
 m=1
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -48,7 +48,7 @@ N 230 200 210 200 {lab=ibota}
 C {devices/lab_pin.sym} 210 200 0 0 {name=l7 lab=ibota}
 N 270 200 290 200 {lab=vss}
 C {devices/lab_pin.sym} 290 200 2 0 {name=l8 lab=vss}
-T {ibota / 10} 190 280 0 0 0.2 0.2 {}
+T {ibota / 20} 190 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 200 0 0 {name=MPBIAS
 l=4u
 w=2u
@@ -85,32 +85,32 @@ N 730 200 710 200 {lab=pbias}
 C {devices/lab_pin.sym} 710 200 0 0 {name=l15 lab=pbias}
 N 770 200 790 200 {lab=vdd}
 C {devices/lab_pin.sym} 790 200 2 0 {name=l16 lab=vdd}
-T {0.5 uA tail} 690 280 0 0 0.2 0.2 {}
+T {0.25 uA tail} 690 280 0 0 0.2 0.2 {}
 T {INPUT PAIR} -400 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=RDEGENP
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RDEGENP
 w=0.5e-6
-l=210e-6
-model=rhigh
+l=291.7e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=621.2k
+value=150k
 }
 N 0 470 0 450 {lab=tail}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l17 lab=tail}
 N 0 530 0 550 {lab=sourcep}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l18 lab=sourcep}
-T {620k, gm about 1.1 uS} -60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 250 500 0 0 {name=RDEGENN
+T {150k rppd, Gm about 2.4 uS} -60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 500 0 0 {name=RDEGENN
 w=0.5e-6
-l=210e-6
-model=rhigh
+l=291.7e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=621.2k
+value=150k
 }
 N 250 470 250 450 {lab=tail}
 C {devices/lab_pin.sym} 250 450 0 0 {name=l19 lab=tail}

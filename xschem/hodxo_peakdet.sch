@@ -142,21 +142,21 @@ C {devices/lab_pin.sym} 710 500 0 0 {name=l23 lab=vcm}
 N 770 500 790 500 {lab=vss}
 C {devices/lab_pin.sym} 790 500 2 0 {name=l24 lab=vss}
 T {1 uA/um, one conducting follower} 690 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 500 0 0 {name=RSET
+C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=RSET
 w=1e-6
-l=12.8e-6
-model=rhigh
+l=78.5e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=18.29k
+value=20.36k
 }
 N 1000 470 1000 450 {lab=ibset}
 C {devices/lab_pin.sym} 1000 450 0 0 {name=l25 lab=ibset}
 N 1000 530 1000 550 {lab=replica}
 C {devices/lab_pin.sym} 1000 550 0 0 {name=l26 lab=replica}
-T {18.3k rhigh, evens the carrier over corners} 940 580 0 0 0.2 0.2 {}
+T {20.4k rppd, like the loads and the bias} 940 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 500 0 0 {name=MSINK
 l=4u
 w=2u
