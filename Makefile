@@ -76,16 +76,14 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)
 	signoff sim signoff/hodxo.toml $* --corner $(CORNER)
 
 # POWER-UP RECORD
-# The whole macro from a supply ramp, at over 20 s of CPU per us; outside make test,
-# run with -j2. The loop settles in about 400 us at tt, and the model gives about 1 ms
-# at ss_cold, so that record shows the OTA's ramp only.
-POWERUP_US_tt := 400
-POWERUP_US_ss_cold := 300
+# The whole macro from a supply ramp; outside make test, run with -j2. Each run goes on
+# until the tail has held within 1 % of its regulated value for 50 us, for at most 1 ms
+# (benches/powerup.py), and prints its CPU time per simulated us.
 powerup: $(addprefix build/powerup/,$(addsuffix .log,$(POWERUP_CORNERS)))
 
 build/powerup/%.log: $(VENV_STAMP) netlists $(SIMNET) benches/powerup.py benches/powerup.sp
 	@mkdir -p $(@D)
-	POWERUP_US=$(POWERUP_US_$*) signoff sim signoff/records.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
+	signoff sim signoff/records.toml powerup --corner $* --out build/powerup/$* > $@.part 2>&1
 	mv $@.part $@
 
 # LAYOUT PICTURE

@@ -1,4 +1,6 @@
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -11,19 +13,50 @@ from hodxo.regulation import MACRO_TAIL, OTA_OUTPUT, DETECTED, Simulator, ampctl
     number, regulated_point, sweep_deck, supply_tag, tail_from_gate
 
 MACRO = Path("spice/hodxo.spice")
-STOP_VARIABLE = "POWERUP_US"  # length of the run, set by make powerup
-RECORD_STEP = 20e-9  # of the record file
+LIMIT_VARIABLE = "POWERUP_LIMIT_US"  # a shorter limit for trials only; the records keep 1 ms
+LIMIT_US = 1000.0  # longest run; it ends earlier once the tail has held in the band
+RECORD_STEP = 20e-9  # of the record file, and ngspice's print step
 MAX_STEP = 0.25e-9
 MASTER_SPAN = (0.2, 2.0)  # of the regulated tail, wide enough for the start-up tail
 SETTLED_PCT = 1.0
 HELD_FOR = 50e-6  # the tail must stay inside the band this long before the end
-TAIL_WINDOW = 100e-6  # last part of the run for the ripple figure
+HELD_MARGIN = 1e-6  # the meter runs this much longer, so the record's own check agrees
+TAIL_WINDOW = 50e-6  # last part of the run for the ripple figure
+OPTIONS = """\
+* The sign-off accuracy holds (Gear, reltol=1e-4, from signoff/hodxo.toml) with the
+* 0.25 ns largest step and ngspice's default trtol and chgtol. Looser step control
+* either stopped on a too small step or moved the envelope by more than 0.5 % in the
+* first 20 us (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md).
+* More iterations per point help it. The output is interpolated onto the print step,
+* which changes no step of the solution.
+.option itl4=100 interp"""
+ACCURACY = "Gear, reltol=1e-4, the sign-off accuracy"
+RUSAGE = {"Transient analysis time": "analysis_s", "Accepted timepoints": "accepted",
+          "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
+
+
+def gate_at(current, master):
+    # The master's gate rises with its current, so its sweep inverts.
+    return float(np.interp(current, master["i-sweep"], master["v(itail)"]))
+
+
+def run_costs(log_text):
+    costs = {}
+    for label, name in RUSAGE.items():
+        found = re.search(rf"^{label}\s*=\s*(\S+)", log_text, re.MULTILINE)
+        if found is None:
+            raise MeasurementError(f"no '{label}' in the powerup log (rusage all)")
+        costs[name] = float(found.group(1))
+    return costs
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
-    if STOP_VARIABLE not in os.environ:
-        raise MeasurementError(f"no {STOP_VARIABLE}, the length of the run in us")
-    stop = float(os.environ[STOP_VARIABLE]) * 1e-6
+    limit = float(os.environ.get(LIMIT_VARIABLE, LIMIT_US)) * 1e-6
     simulator = Simulator.from_environment(MACRO)
     supply = float(os.environ["SIGNOFF_VDD"])
     point = regulated_point(simulator, supply)
@@ -38,13 +71,21 @@ def main():
     # WHOLE MACRO FROM THE RAMP
     control = ampctl_node(OTA_OUTPUT, "xdut.xamp")
     detected = ampctl_node(DETECTED, "xdut.xamp")
+    band = SETTLED_PCT / 100 * point.tail
+    gate_low, gate_high = gate_at(point.tail - band, master), gate_at(point.tail + band, master)
+    note(f"{supply:.2f} V: band {gate_low:.5f} to {gate_high:.5f} V at the master's gate")
     data = "powerup.txt"
-    simulator.run("powerup", fill("powerup.sp", includes=include_lines(simulator.includes),
-                                  supply=number(supply), tail_gate=MACRO_TAIL, control=control,
-                                  detected=detected, stop=number(stop),
-                                  max_step=number(MAX_STEP), data=data))
+    before = cpu_seconds()
+    log = simulator.run("powerup", fill(
+        "powerup.sp", includes=include_lines(simulator.includes), options=OPTIONS,
+        supply=number(supply), tail_gate=MACRO_TAIL, control=control, detected=detected,
+        gate_low=f"{gate_low:.7g}", gate_high=f"{gate_high:.7g}",
+        held_us=number((HELD_FOR + HELD_MARGIN) * 1e6), print_step=number(RECORD_STEP),
+        limit=number(limit), max_step=number(MAX_STEP), data=data))
+    cpu = cpu_seconds() - before
+    costs = run_costs(log)
     trace = read_wrdata(simulator.path(data), ["time", "v(mean_square)", "v(gate_mean)",
-                                               f"v({control})", f"v({detected})"])
+                                               "v(held)", f"v({control})", f"v({detected})"])
     t = trace["time"]
     envelope = np.sqrt(2 * np.clip(trace["v(mean_square)"], 0, None))
     gate = trace["v(gate_mean)"]
@@ -56,7 +97,6 @@ def main():
     tail = np.full_like(gate, np.nan)
     tail[inside] = tail_from_gate(gate[inside], master["i-sweep"], master["v(itail)"])
 
-    band = SETTLED_PCT / 100 * point.tail
     outside = ~(np.abs(tail - point.tail) <= band)
     last_outside = t[np.nonzero(outside)[0][-1]] if outside.any() else t[0]
     settled = last_outside <= t[-1] - HELD_FOR
@@ -79,7 +119,21 @@ def main():
     print(f"envelope_peak_v = {np.max(envelope):.4f}")
     print(f"envelope_end_v = {np.mean(envelope[late]):.4f}")
     print(f"control_end_v = {np.mean(trace[f'v({control})'][late]):.4f}")
-    print(f"stop_us = {t[-1] * 1e6:.1f}")
+    print(f"accuracy: {ACCURACY}")
+    print(f"held_us = {trace['v(held)'][-1]:.2f}")
+    print(f"stop_us = {t[-1] * 1e6:.2f}")
+    print(f"limit_us = {limit * 1e6:.0f}")
+
+    # COST OF THE RUN
+    simulated_us = t[-1] * 1e6
+    steps = costs["accepted"] + costs["rejected"]
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"ngspice_analysis_s = {costs['analysis_s']:.1f}")  # ngspice's own clock
+    print(f"cpu_s_per_us = {cpu / simulated_us:.3f}")
+    print(f"accepted_per_us = {costs['accepted'] / simulated_us:.0f}")
+    print(f"rejected_per_us = {costs['rejected'] / simulated_us:.0f}")
+    print(f"iterations_per_step = {costs['iterations'] / steps:.2f}")
+    print(f"ms_per_step = {1e3 * cpu / costs['accepted']:.3f}")
     if not settled:
         raise MeasurementError(
             f"the tail is still more than {SETTLED_PCT} % from {point.tail * 1e6:.3f} uA "

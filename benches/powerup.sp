@@ -1,9 +1,7 @@
 hodxo power-up from a supply ramp, de-Qed resonator
 {{includes}}
 
-* The sign-off tolerance holds, because looser ones stop the run on a too small
-* step in the bias while the squarer switches. More iterations per point help it.
-.option itl4=100
+{{options}}
 
 .param supply={{supply}}
 
@@ -38,11 +36,22 @@ bgate gate 0 v=v({{tail_gate}})
 rgate gate gate_mean 1k
 cgate gate_mean 0 100p
 
+* SETTLING METER
+* held rises by 1 V per us while the filtered gate lies inside the gate voltages of
+* the regulated tail -1 % and +1 % (from the master sweep), and falls back to zero
+* within some 10 ns once it leaves. It loads no node of the macro.
+bheld 0 held i=((v(gate_mean) > {{gate_low}}) && (v(gate_mean) < {{gate_high}})) ? 1m : -0.1*v(held)
+cheld held 0 1n
+
 .control
-save mean_square gate_mean {{control}} {{detected}}
-tran {{max_step}} {{stop}} 0 {{max_step}}
+save mean_square gate_mean held {{control}} {{detected}}
+* The run ends once the tail has held in the band for {{held_us}} us, or at the limit.
+* ngspice tests the condition on the interpolated points, every {{print_step}} s.
+stop when v(held) > {{held_us}}
+tran {{print_step}} {{limit}} 0 {{max_step}}
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata {{data}} v(mean_square) v(gate_mean) v({{control}}) v({{detected}})
+wrdata {{data}} v(mean_square) v(gate_mean) v(held) v({{control}}) v({{detected}})
 .endc
 .end

@@ -138,7 +138,7 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt for 400 us and at ss_cold for 300 us (signoff/records.toml, benches/powerup.py), at the sign-off tolerance. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output, and judges when the tail enters and stays within 1% of its regulated value. Each run takes more than 20 s of CPU per simulated microsecond, so well over two hours. Looser tolerances stop on a too small step (doc/failure-powerup-timestep.md). The model gives about 1 ms for the loop to settle at ss_cold, so that record shows the OTA's ramp but not the end of the takeover.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt and at ss_cold (signoff/records.toml, benches/powerup.py), at the sign-off accuracy. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output. The 1% band of the tail is known as a band of the master's gate before the transient starts, so a meter of B-sources in benches/powerup.sp counts the time that the filtered gate spends inside it and drops to zero when it leaves, and ngspice's `stop when` ends the run once the tail has held in the band for 51 us. A run that reaches the limit of 1 ms without settling prints its figures and exits non-zero. Each record prints settle_us, stop_us, held_us, the CPU seconds per simulated microsecond (of the ngspice run, from the operating system) and the accepted and rejected steps per microsecond from ngspice's `rusage all`. On 20 us at tt the run takes 12,800 accepted and 5,900 rejected steps per simulated microsecond at some 3.5 ms of CPU per accepted step, 36 to 45 s of CPU per microsecond on a busy machine. The model gives about 1 ms for the loop to settle at ss_cold, so that record may reach the limit. Looser step control either stops on a too small step or moves the envelope by more than 0.5% (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md).
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 

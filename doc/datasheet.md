@@ -149,7 +149,7 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 
 ## Power-up record
 
-`make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt for 400 us and at ss_cold for 300 us, and records the tail current, the drain swing envelope and the OTA output. It runs at the sign-off tolerance, because looser ones stopped every earlier attempt on a too small step (doc/failure-powerup-timestep.md), and then needs more than 20 s of CPU per simulated microsecond. The runs of 2026-12-25 started at 09:58 UTC had not ended at 11:50 UTC, when this section was written, so no power-up record is shown yet. The model puts the takeover at tt near 180 us and the settling within 1% near 400 us. At ss_cold it gives about 1 ms, longer than the record.
+`make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt and at ss_cold until the tail has held within 1% of its regulated value for 50 us or for at most 1 ms, and records the tail current, the drain swing envelope and the OTA output. It runs at the sign-off tolerance, because looser ones stopped every earlier attempt on a too small step (doc/failure-powerup-timestep.md), and then needs more than 20 s of CPU per simulated microsecond. The runs of 2026-12-25 started at 09:58 UTC had not ended at 11:50 UTC, when this section was written, so no power-up record is shown yet. The model puts the takeover at tt near 180 us and the settling within 1% near 400 us. At ss_cold it gives about 1 ms, longer than the record.
 
 ## Not run
 
