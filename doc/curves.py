@@ -264,7 +264,7 @@ def draw_startup(spec, path, label):
 
 def draw_powerup(root, path, label):
     records = powerup_records(root)
-    figure, (tail_axis, envelope_axis) = new_figure(2)
+    figure, (tail_axis, envelope_axis, control_axis) = new_figure(3)
     for corner, record in records.items():
         regulated = record["regulated_tail_ua"]
         band = SETTLED_PCT / 100 * regulated
@@ -272,14 +272,17 @@ def draw_powerup(root, path, label):
                        label=f"{corner}, regulated {regulated:.2f} uA")
         tail_axis.axhline(regulated, color=color(corner), linestyle="--", linewidth=0.8)
         tail_axis.axhspan(regulated - band, regulated + band, color=color(corner), alpha=0.2)
-        for axis in (tail_axis, envelope_axis):
+        for axis in (tail_axis, envelope_axis, control_axis):
             axis.axvline(record["settle_us"], color=color(corner), linestyle=":", linewidth=0.8)
         envelope_axis.plot(record["time_us"], record["envelope_v"], color=color(corner),
                            label=f"{corner}, settled at {record['settle_us']:.0f} us")
-    tail_axis.set_ylabel("tail current, master (uA)")
+        control_axis.plot(record["time_us"], record["control_v"], color=color(corner),
+                          label=corner)
+    tail_axis.set_ylabel("tail, master (uA)")
     envelope_axis.set_ylabel("drain envelope (V)")
-    envelope_axis.set_xlabel("time from the supply ramp (us)")
-    envelope_axis.set_xlim(left=0)
+    control_axis.set_ylabel("OTA output (V)")
+    control_axis.set_xlabel("time from the supply ramp (us)")
+    control_axis.set_xlim(left=0)
     tail_axis.set_title(f"Power-up of the whole macro, band {SETTLED_PCT:g} % of the "
                         f"regulated tail", fontsize=9)
     tail_axis.legend(loc="upper right")

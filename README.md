@@ -3,7 +3,7 @@ hodxo
 
 hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radio chip. It runs an off-chip AlN-on-silicon MEMS resonator in series resonance between the sources of a cross-coupled NMOS pair. It is built in IHP SG13G2 with sg13_hv devices, for a 3.0 to 3.6 V supply over -40 to 125 C.
 
-Every current that decides the core's behaviour comes from one constant-gm reference, built with the same rppd as the drain loads. The start-up tail is clamped to a fixed multiple of that current, the amplitude set-point is made by it across an rhigh, and the pair's gate bias hangs a fixed drop below vdd. gm RL then tracks over process and temperature, and a supply step lands on the tail sinks rather than on the pair.
+Every current that decides the core's behaviour comes from one constant-gm reference, built with the same rppd as the drain loads. The start-up tail is clamped to a fixed multiple of that current, and the amplitude set-point is made by it across an rppd too, so the carrier and the clamp's headroom over the regulated tail rest on ratios of like resistors. The pair's gate bias hangs a fixed drop below vdd. gm RL then tracks over process and temperature, and a supply step lands on the tail sinks rather than on the pair.
 
 ```
             vdd
@@ -22,7 +22,7 @@ Every current that decides the core's behaviour comes from one constant-gm refer
                    peak detector, OTA, PMOS steering --> itail (tail master)
 ```
 
-At power-up the detector sees no swing and the OTA output sits low. The PMOS steering pair then sends the whole clamp current iclamp into the tail master, and each tail sink carries 20 times that current. The oscillation grows until the detected drain swing equals the set-point, made by ibset across an rhigh above the detector's replica. The OTA then leaves its rail and steers part of iclamp away, and the tail settles near half of its start-up value.
+At power-up the detector sees no swing and the OTA pulls its output down. A clamp holds that output at the edge of the steering range, at a level taken from a replica of the steering pair, so the PMOS steering pair sends 99% of the clamp current iclamp into the tail master and each tail sink carries 20 times that current. The oscillation grows until the detected drain swing equals the set-point, made by ibset across an rppd above the detector's replica. The OTA output then rises from the clamp level straight into the steering range, with no dead zone to cross, steers part of iclamp away, and the tail settles at 0.5 to 0.65 of its start-up value.
 
 ## Ports
 
@@ -36,10 +36,10 @@ At power-up the detector sees no swing and the OTA output sits low. The PMOS ste
 
 | Cell | Form | Contents |
 |---|---|---|
-| hodxo_bias | xschem | constant-gm beta multiplier with an rppd and its start-up circuit, cascoded output mirrors (iclamp, ibset, ibsq, ibota, ibdet), vgb near vdd - 1.45 V |
+| hodxo_bias | xschem | constant-gm beta multiplier with an rppd and its start-up circuit, cascoded output mirrors (iclamp at 2.3 Iref, ibset, ibsq, ibota, ibdet), vgb near vdd - 1.45 V |
 | hodxo_osc | xschem | pair 360/0.45 um in an isolated p-well, cmim Cc 2.4 pF, rhigh Rb, rppd RL 795 ohm, cmim CL 1.54 pF, tail sinks x20 of itail over 600 ohm of rppd each |
 | hodxo_squarer | xschem | AC-coupled differential-to-CMOS stage and output driver |
-| hodxo_peakdet, hodxo_ota, hodxo_ampctl | xschem, typed out by xschem/ampctl_sheets.py | source-follower peak detector and replica, five-transistor OTA with 20 pF compensation, PMOS steering V-to-I with the clamp |
+| hodxo_peakdet, hodxo_ota, hodxo_ampctl | xschem, typed out by xschem/ampctl_sheets.py | source-follower peak detector and replica with an rppd set-point, five-transistor OTA with rppd degeneration and 20 pF compensation, PMOS steering V-to-I fed by iclamp, and the control clamp with its replica of the steering pair |
 | hodxo_core | SPICE, and drawn by layout/hodxo_core.tcl | hodxo_osc and hodxo_squarer; the benches simulate its extraction |
 | hodxo | SPICE | the whole macro with wire loads between blocks |
 
@@ -135,11 +135,11 @@ The rest of the model takes every parameter from block runs that the same bench 
 - Amplitude loop. The loop gain is the detector's gain, times the OTA's gm into its output resistance and capacitance, the V-to-I gain at the regulated OTA output, the mirror ratio and the core's slope of drain swing against sink current. The envelope pole sits at f0/2Q = 19.2 kHz and the detector adds its own pole near 4 MHz. amploop prints the phase margin and the overshoot of a time response to a 10% step of the set-point, in which the OTA gives its measured large-signal current. The detector and core slopes multiplied agree within 1.6% with the slope of the OTA input error against the tail in the held-tail runs.
 - Full-Q start-up. startmodel counts three phases, and startup_us is their sum.
   - Growth. The loop gain A = |Re(Zc)|/Rm comes from AC at the start-up tail, and the core EMF at f0 from .noise at that tail. The resonator grows with tau = (Q/omega0)(2/(A - 1)) from its thermal level, sqrt(2(4kTRm + EMF)/(4 Rm Lm)) at the peak, to the regulated motional current.
-  - Dead time. The OTA output must climb from where it sits at the end of the growth to the edge of the steering range before the tail moves. The clamp run of the search, the blocks at zero swing, prints where it sits. The edge is the output at which the search's V-to-I sweep has moved the tail 1% off the clamp current. The OTA charges the capacitance at its output with the current of its large-signal curve at the start-up error, the error of the search's run at the clamp.
+  - Dead time. The OTA output must climb from where it sits at the end of the growth to the edge of the steering range before the tail moves. With the control clamp it sits at the edge already, so this phase lasts at most 2.4 us at any corner or split. The clamp run of the search, the blocks at zero swing, prints where it sits. The edge is the output at which the search's V-to-I sweep has moved the tail 1% off the clamp current. The OTA charges the capacitance at its output with the current of its large-signal curve at the start-up error, the error of the search's run at the clamp.
   - Approach. The large-signal loop is integrated in time from the edge until the tail stays within 1% of its regulated value. It holds the measured V-to-I curve, the OTA's large-signal curve and output resistance, the detector's gain and time constant, the mirror ratio, the envelope pole and the amplitude law. The envelope starts from the set-point and has moved towards the amplitude of the start-up tail for the length of the dead time.
 
   The bench also prints the first-order estimate of the approach, ln((r - 1)/0.01)/(2 pi fc), with r the start-up tail over the regulated one and fc the loop's crossover. It writes the envelope (motional current, OTA output and tail against time) and Zc at eight held tails for the datasheet.
-- Agreement. The agreement bench holds the tail master at 24 uA, between the regulated and the start-up tail at every corner (3% below the regulated tail of ss_hot), and runs a de-Qed transient there from the search's fixed first guess. It prints the model's motional current, the transient's, their difference and the motional current against the sink current.
+- Agreement. The agreement bench holds the tail master at 24 uA and runs a de-Qed transient there from the search's fixed first guess. 24 uA lies between the regulated and the start-up tail at tt, ss_cold and ff_cold, and 16% below the regulated tail of ss_hot, where the law is extrapolated. It prints the model's motional current, the transient's, their difference and the motional current against the sink current.
 
 ## Records outside CI
 
