@@ -9,9 +9,9 @@ xcore vdd 0 xp xn dp dn itail vgb ibsq clk hodxo_core
 vdd vdd 0 {vdd}
 
 * BENCH BIAS
-* hodxo_bias holds vgb 1.38 to 1.55 V below vdd over the corners and sends about 10 uA into ibsq.
+* hodxo_bias holds vgb 1.25 to 1.37 V below vdd over the corners and sends about 10 uA into ibsq.
 itail vdd itail {itail_ua*1u}
-vgbset vdd vgbsrc 1.45
+vgbset vdd vgbsrc 1.31
 rgb vgbsrc vgb 20k
 xcgb vdd vgb cap_cmim w=35u l=35u m=1
 ibsq vdd ibsq 10u

@@ -536,7 +536,7 @@ N 2900 0 2920 0 {lab=vdd}
 C {devices/lab_pin.sym} 2920 0 2 0 {name=l98 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2880 260 0 0 {name=RG
 w=1u
-l=150u
+l=91.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -547,7 +547,9 @@ N 2880 230 2880 210 {lab=gx}
 C {devices/lab_pin.sym} 2880 210 3 0 {name=l99 sig_type=std_logic lab=gx}
 N 2880 290 2880 310 {lab=vgb}
 C {devices/lab_pin.sym} 2880 310 1 0 {name=l100 sig_type=std_logic lab=vgb}
-T {IR rises with T as Vsg falls} 2850 345 0 0 0.16 0.16 {layer=4}
+T {IR rises with T as Vsg falls;
+23.7k leaves the sinks out of triode
+at 3.0 V, 125 C and rppd bcs} 2850 345 0 0 0.16 0.16 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 520 0 0 {name=MNGC
 l=1u
 w=4.5u

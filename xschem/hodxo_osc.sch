@@ -17,7 +17,7 @@ T {LOADS} 540 -300 0 0 0.4 0.4 {}
 T {same rppd as the bias reference, so gm RL tracks;
 RL CL above the multivibrator bound 2 Cp (k RL - 1/gm)} 540 -270 0 0 0.2 0.2 {}
 T {TAILS} 540 180 0 0 0.4 0.4 {}
-T {x20 of itail each; L 1u, the pair's 1.8 V of Vds pays for degeneration} 540 210 0 0 0.2 0.2 {}
+T {x20 of itail each; L 1u, the pair's 1.6 V of Vds pays for degeneration} 540 210 0 0 0.2 0.2 {}
 T {600 ohm under each sink, 12k under the master:
 gm Rs near 2 cuts the sink noise; more drop leaves
 the sinks in triode at ss, 3.0 V, 125 C and spoils pushing} 540 290 0 0 0.2 0.2 {}
