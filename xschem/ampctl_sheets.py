@@ -52,11 +52,11 @@ def ota(p):
     s.mos("p", "MTAIL", 750, 200, "tail", "pbias", "vdd", "vdd", p["wp"], p["lp"], note="0.25 uA tail")
 
     s.note(-400, 350, "INPUT PAIR")
-    s.res("rppd", "RDEGENP", 0, 500, "tail", "sourcep", "0.5e-6", p["rota_l"], note="150k rppd, Gm about 2.4 uS")
+    s.res("rppd", "RDEGENP", 0, 500, "tail", "sourcep", "0.5e-6", p["rota_l"], note="150k rppd, Gm about 2.1 uS")
     s.res("rppd", "RDEGENN", 250, 500, "tail", "sourcen", "0.5e-6", p["rota_l"])
     s.mos("p", "MINP", 500, 500, "mirror", "inp", "sourcep", "sourcep", p["win"], p["lin"], note="well on source")
     s.mos("p", "MINN", 750, 500, "out", "inn", "sourcen", "sourcen", p["win"], p["lin"], note="well on source")
-    s.note(0, 620, "Keep the OTA gm low, because the amplitude loop crossover must stay under 4 kHz.")
+    s.note(0, 620, "Gm over CCOMP sets the loop crossover, 3.7 to 6.5 kHz, well under the 19.2 kHz envelope pole.")
 
     s.note(-400, 650, "LOAD AND COMPENSATION")
     s.mos("n", "MLOADP", 500, 800, "mirror", "mirror", "vss", "vss", p["wl"], p["ll"], note="long for gain")

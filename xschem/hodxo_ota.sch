@@ -101,7 +101,7 @@ N 0 470 0 450 {lab=tail}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l17 lab=tail}
 N 0 530 0 550 {lab=sourcep}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l18 lab=sourcep}
-T {150k rppd, Gm about 2.4 uS} -60 580 0 0 0.2 0.2 {}
+T {150k rppd, Gm about 2.1 uS} -60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 500 0 0 {name=RDEGENN
 w=0.5e-6
 l=291.7e-6
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 710 500 0 0 {name=l27 lab=inn}
 N 770 500 790 500 {lab=sourcen}
 C {devices/lab_pin.sym} 790 500 2 0 {name=l28 lab=sourcen}
 T {well on source} 690 580 0 0 0.2 0.2 {}
-T {Keep the OTA gm low, because the amplitude loop crossover must stay under 4 kHz.} 0 620 0 0 0.2 0.2 {}
+T {Gm over CCOMP sets the loop crossover, 3.7 to 6.5 kHz, well under the 19.2 kHz envelope pole.} 0 620 0 0 0.2 0.2 {}
 T {LOAD AND COMPENSATION} -400 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 800 0 0 {name=MLOADP
 l=10u
