@@ -5,4 +5,4 @@
 rm xp motional1 {{rm}}
 lm motional1 motional2 {{lm}}
 cm motional2 motional3 {{cm}}
-vstart motional3 xn pwl(0 {{start}} 0.1n 0)
+vstart motional3 xn pwl(0 {{start}} {{release}} 0)

@@ -29,6 +29,8 @@ OTA_OUTPUT = "vctl"  # gate of the steering pair
 RUN_PERIODS = 40
 AVERAGE_PERIODS = 8
 STEP = 0.1e-9
+RELEASE = 0.1e-9  # fall of the motional branch's start source
+SLOW_RELEASE = 1e-9
 MOTIONAL_PER_TAIL = 17.0  # first guess of motional amplitude over master current, tt
 SETTLED_VOLTS = 0.5e-3  # largest change of the error between the last two windows
 SIGN_WINDOWS = 20  # windows of the same drift that still leave the error's sign
@@ -126,13 +128,14 @@ def blocks(tail):
     return fill("blocks.sp", ampctl=AMPCTL, tail_feed=tail_feed)
 
 
-def resonator_pins(start=None):
+def resonator_pins(start=None, release=RELEASE):
     pins = fill("resonator_pins.sp", c0=number(resonator.C0), c_pad=number(resonator.C_PAD))
     if start is None:
         return pins
     branch = fill("motional_branch.sp", q=number(resonator.Q_BENCH), rm=number(resonator.RM),
                   lm=number(resonator.lm(resonator.Q_BENCH)),
-                  cm=number(resonator.cm(resonator.Q_BENCH)), start=number(start))
+                  cm=number(resonator.cm(resonator.Q_BENCH)), start=number(start),
+                  release=f"{release * 1e9:g}n")
     return pins + "\n" + branch
 
 
@@ -151,15 +154,15 @@ def run_length():
     return stop, record_from
 
 
-def core_deck(name, title, includes, supply, tail, start=None, **values):
+def core_deck(name, title, includes, supply, tail, start=None, release=RELEASE, **values):
     return fill(name, head=deck_head(title, includes, supply), blocks=blocks(tail),
-                resonator_pins=resonator_pins(start), pll_load=pll_load(), **values)
+                resonator_pins=resonator_pins(start, release), pll_load=pll_load(), **values)
 
 
-def held_tail_deck(includes, supply, tail, motional_amplitude, data):
+def held_tail_deck(includes, supply, tail, motional_amplitude, data, release=RELEASE):
     stop, record_from = run_length()
     return core_deck("held_tail.sp", "hodxo held-tail transient", includes, supply, tail,
-                     start=start_volts(motional_amplitude),
+                     start=start_volts(motional_amplitude), release=release,
                      detected=ampctl_node(DETECTED, "xamp"),
                      set_point=ampctl_node(SET_POINT, "xamp"), step=number(STEP),
                      stop=number(stop), record_from=number(record_from), data=data)
@@ -410,12 +413,27 @@ def held_tail_run(simulator, supply):
         count += 1
         name = f"held_{tag}_{count:02d}"
         data = f"{name}.txt"
-        simulator.run(name, held_tail_deck(simulator.includes, supply, tail, motional, data))
+        run_held_tail(simulator, name, held_tail_deck, supply, tail, motional, data)
         trace = read_wrdata(simulator.path(data), ["time", f"v({detected})", f"v({set_point})",
                                                    "i(vclamp)", "i(vstart)", "v(dp)", "v(dn)"])
         return held_tail_figures(trace, tail)
 
     return evaluate
+
+
+def run_held_tail(simulator, name, deck, supply, tail, motional, data):
+    # Newton can fail at the very first step after the start source drops, at a few
+    # tails. The release only seeds the ringing, so one rerun with a slower release
+    # stands for it.
+    try:
+        return simulator.run(name, deck(simulator.includes, supply, tail, motional, data))
+    except MeasurementError as failure:
+        if "timestep too small" not in str(failure):
+            raise
+        note(f"{supply:.2f} V: {name} stopped on a too small step, rerun with a "
+             f"{SLOW_RELEASE * 1e9:g} ns release")
+        return simulator.run(name, deck(simulator.includes, supply, tail, motional, data,
+                                        release=SLOW_RELEASE))
 
 
 def search_tail(evaluate, supply, clamp):

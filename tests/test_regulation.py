@@ -334,3 +334,43 @@ def test_held_tail_of_an_old_set_point_fails():
 def test_held_tail_not_stated_fails():
     with pytest.raises(MeasurementError, match="states no .param tail_ua"):
         regulation.check_held_tail("itail vdd itail 22.5u\n", "duty.sp", 20e-6)
+
+
+# HELD-TAIL RERUN
+class FailingSimulator:
+    includes = ["/run/header.spice", "/run/cells.spice"]
+
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.decks = []
+
+    def run(self, name, deck):
+        self.decks.append(deck)
+        if self.failures:
+            raise MeasurementError(f"ngspice {name} failed ({self.failures.pop(0)}), see {name}.log")
+        return "log"
+
+
+def test_held_tail_rerun_with_a_slow_release_after_a_too_small_step():
+    simulator = FailingSimulator(["timestep too small"])
+    assert regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
+                                    20e-6, 300e-6, "held.txt") == "log"
+    assert len(simulator.decks) == 2
+    assert " 0.1n 0)" in simulator.decks[0]
+    assert simulator.decks[0].replace(" 0.1n 0)", " 1n 0)") == simulator.decks[1]
+
+
+def test_held_tail_reruns_only_once():
+    simulator = FailingSimulator(["timestep too small", "timestep too small"])
+    with pytest.raises(MeasurementError, match="timestep too small"):
+        regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
+                                 20e-6, 300e-6, "held.txt")
+    assert len(simulator.decks) == 2
+
+
+def test_held_tail_other_failure_is_not_rerun():
+    simulator = FailingSimulator(["exit 1"])
+    with pytest.raises(MeasurementError, match="exit 1"):
+        regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
+                                 20e-6, 300e-6, "held.txt")
+    assert len(simulator.decks) == 1
