@@ -40,7 +40,7 @@ hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radi
 
 ## Performance
 
-Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, @RUN@ (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run. The column "Source" says how each figure is made:
+Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 18:01 UTC at commit c80ac53 (2674 s for `make` and `make test` on 8 cores, beside one power-up record) (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run. The column "Source" says how each figure is made:
 
 - extracted: ngspice on transistors, with hodxo_core as its Magic extraction (capacitance only, made lighter by layout/sim_netlist.py) and hodxo_bias and hodxo_ampctl as schematics;
 - schematic: ngspice on the schematics alone;
@@ -59,7 +59,7 @@ Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run 
 | duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | |
 | pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 |
 | phase_noise at 100 kHz (dBc/Hz) | at most -135 | model fed by .noise | -140.26 | -140.09 | -137.83 | -141.40 |
-| power, 3.3 V, 27 C (mW) | at most 6 | extracted | @POWER@ | | | |
+| power, 3.3 V, 27 C (mW) | at most 6 | extracted | 4.01 | | | |
 | phase_noise_1k, stretch (dBc/Hz) | at most -110 | model fed by .noise | -105.07 | -104.41 | -103.15 | -106.40 |
 | startup_time, stretch (us) | at most 300 | model | 155.9 | 166.9 | 187.6 | 108.1 |
 | model_agreement, tail held at 24 uA (%) | at most 10 | model and extracted | 0.10 | 2.79 | 0.11 | 0.15 |
@@ -117,12 +117,12 @@ The power bench at tt runs the three blocks on separate supply sources of 3.3 V 
 
 | Block | Supply current (uA) |
 |---|---|
-| hodxo_bias | @BIAS_UA@ |
-| hodxo_ampctl | @AMPCTL_UA@ |
-| hodxo_core, oscillator and squarer | @CORE_UA@ |
-| sum | @SUM_UA@ |
+| hodxo_bias | 129.0 |
+| hodxo_ampctl | 20.6 |
+| hodxo_core, oscillator and squarer | 1060.9 |
+| sum | 1210.6 (3.99 mW) |
 
-The whole macro draws @POWER@ mW in the same bench. The core's share holds the squarer, because both share one supply pin. hodxo_ampctl draws about 11 uA more than in the first design, for the replica of the steering pair and its bias.
+The whole macro draws 4.01 mW in the same bench. The core's share holds the squarer, because both share one supply pin. hodxo_ampctl draws about 11 uA more than in the first design, for the replica of the steering pair and its bias.
 
 ## Curves
 
