@@ -70,6 +70,7 @@ rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py $< hodxo_core
 
 signoff: $(VENV_STAMP) netlists $(GDS) $(SIMNET)
+	rm -rf build/points
 	signoff run signoff/hodxo_core.toml; core=$$?; signoff run signoff/hodxo.toml && exit $$core
 
 $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) netlists $(SIMNET)

@@ -22,9 +22,12 @@ cwdn dn 0 30f
 c0 xp xn 1p
 cpadp xp 0 0.5p
 cpadn xn 0 0.5p
+* The series source holds Cm at 3.5 V, 350 uA of motional current, near the swing
+* at the held tail, and drops to zero, so the branch rings from there.
 rm xp motional1 200
 lm motional1 motional2 20.7u
-cm motional2 xn 207f
+cm motional2 motional3 207f
+vstart motional3 xn pwl(0 3.5 0.1n 0)
 
 * PLL INPUT LOAD
 rpll clk pll 100
@@ -32,18 +35,11 @@ cpll pll 0 150f
 xpn pllout pll 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpp pllout pll vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* KICK
-vkickp kickp 0 pwl(0 0 20n 0 21n 0.2)
-vkickn kickn 0 pwl(0 0 20n 0 21n -0.2)
-rkickp kickp kickxp 1k
-rkickn kickn kickxn 1k
-ckickp kickxp xp 50f
-ckickn kickxn xn 50f
-
 .control
 set num_threads=1
 save clk
-tran 0.02n 1.6u 1.2u
+* settled by 0.3 us from the preset swing; 23 periods judged
+tran 0.02n 0.6u 0.3u
 let held_ua = 1e6*@itail[dc]
 echo "tail_ua = $&held_ua"
 set wr_singlescale

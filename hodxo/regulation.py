@@ -3,13 +3,14 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
 from hodxo import MeasurementError
 from hodxo import resonator
+from hodxo import shared
 from hodxo.decks import fill, include_lines
 from hodxo.ngspice import read_figures, read_wrdata
 from hodxo.pulling import zc_from_ac
@@ -30,7 +31,6 @@ RUN_PERIODS = 40
 AVERAGE_PERIODS = 8
 STEP = 0.1e-9
 RELEASE = 0.1e-9  # fall of the motional branch's start source
-SLOW_RELEASE = 1e-9
 MOTIONAL_PER_TAIL = 17.0  # first guess of motional amplitude over master current, tt
 SETTLED_VOLTS = 0.5e-3  # largest change of the error between the last two windows
 SIGN_WINDOWS = 20  # windows of the same drift that still leave the error's sign
@@ -159,12 +159,12 @@ def core_deck(name, title, includes, supply, tail, start=None, release=RELEASE, 
                 resonator_pins=resonator_pins(start, release), pll_load=pll_load(), **values)
 
 
-def held_tail_deck(includes, supply, tail, motional_amplitude, data, release=RELEASE):
+def held_tail_deck(includes, supply, tail, motional_amplitude, data, step=STEP):
     stop, record_from = run_length()
     return core_deck("held_tail.sp", "hodxo held-tail transient", includes, supply, tail,
-                     start=start_volts(motional_amplitude), release=release,
+                     start=start_volts(motional_amplitude),
                      detected=ampctl_node(DETECTED, "xamp"),
-                     set_point=ampctl_node(SET_POINT, "xamp"), step=number(STEP),
+                     set_point=ampctl_node(SET_POINT, "xamp"), step=number(step),
                      stop=number(stop), record_from=number(record_from), data=data)
 
 
@@ -318,12 +318,15 @@ def supply_tag(supply):
 
 # SIMULATOR
 def fatal_reason(log_text, exit_code):
+    # The log's own reason first, so that a caller can tell a too small step apart.
+    fatal = FATAL.search(log_text)
+    if fatal:
+        return fatal.group(0).strip()
     if exit_code != 0:
         return f"exit {exit_code}"
     if not log_text.strip():
         return "empty log"
-    fatal = FATAL.search(log_text)
-    return fatal.group(0).strip() if fatal else None
+    return None
 
 
 class Simulator:
@@ -413,7 +416,7 @@ def held_tail_run(simulator, supply):
         count += 1
         name = f"held_{tag}_{count:02d}"
         data = f"{name}.txt"
-        run_held_tail(simulator, name, held_tail_deck, supply, tail, motional, data)
+        run_held_tail(simulator, name, supply, tail, motional, data)
         trace = read_wrdata(simulator.path(data), ["time", f"v({detected})", f"v({set_point})",
                                                    "i(vclamp)", "i(vstart)", "v(dp)", "v(dn)"])
         return held_tail_figures(trace, tail)
@@ -421,19 +424,20 @@ def held_tail_run(simulator, supply):
     return evaluate
 
 
-def run_held_tail(simulator, name, deck, supply, tail, motional, data):
-    # Newton can fail at the very first step after the start source drops, at a few
-    # tails. The release only seeds the ringing, so one rerun with a slower release
-    # stands for it.
+def run_held_tail(simulator, name, supply, tail, motional, data):
+    # Newton can fail at the very first step after the operating point, at a few tails.
+    # A rerun with half the largest step passes it and moves the error by well under
+    # the search's tolerance (doc/failure-held-tail-first-step.md).
     try:
-        return simulator.run(name, deck(simulator.includes, supply, tail, motional, data))
+        return simulator.run(name, held_tail_deck(simulator.includes, supply, tail, motional,
+                                                  data))
     except MeasurementError as failure:
-        if "timestep too small" not in str(failure):
+        if "timestep too small" not in str(failure).lower():
             raise
         note(f"{supply:.2f} V: {name} stopped on a too small step, rerun with a "
-             f"{SLOW_RELEASE * 1e9:g} ns release")
-        return simulator.run(name, deck(simulator.includes, supply, tail, motional, data,
-                                        release=SLOW_RELEASE))
+             f"{STEP / 2 * 1e9:g} ns largest step")
+        return simulator.run(name, held_tail_deck(simulator.includes, supply, tail, motional,
+                                                  data, step=STEP / 2))
 
 
 def search_tail(evaluate, supply, clamp):
@@ -500,6 +504,37 @@ def check_held_tail(deck, name, tail):
 
 
 def regulated_point(simulator, supply):
+    texts = [Path(path).read_text() for path in simulator.includes]
+    name = shared.key(texts[0], shared.netlist_body(texts[1]), *texts[2:], number(supply))
+    point, origin = shared.once(name, lambda: search_point(simulator, supply), point_record,
+                                point_from_record, simulator.directory)
+    if origin is not None:
+        note(f"{supply:.2f} V: regulated tail {point.tail * 1e6:.3f} uA after "
+             f"{point.evaluations} transients, searched in {origin}")
+    return point
+
+
+def point_record(point):
+    record = {}
+    for field in fields(point):
+        value = getattr(point, field.name)
+        if field.name == "runs":
+            value = [asdict(run) for run in value]
+        elif isinstance(value, np.ndarray):
+            value = value.tolist()
+        record[field.name] = value
+    return record
+
+
+def point_from_record(record):
+    values = dict(record)
+    values["runs"] = [Evaluation(**run) for run in record["runs"]]
+    for name in ("master_current", "master_gate", "vtoi_control", "vtoi_current"):
+        values[name] = np.asarray(record[name], dtype=float)
+    return RegulatedPoint(**values)
+
+
+def search_point(simulator, supply):
     clamp, clamp_control = zero_swing(simulator, supply)
     tail, nearest, count, settled = search_tail(held_tail_run(simulator, supply), supply, clamp)
 

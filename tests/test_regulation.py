@@ -304,6 +304,8 @@ def test_zc_from_port_voltage():
     ("Circuit: x\nError: no such vector v(xq)\n", 0, "Error"),
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n", 0, "Timestep too small"),
     ("Circuit: x\n", 1, "exit 1"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-12\nError: no such vector v(xq)\n", 1,
+     "Timestep too small"),
     ("", 0, "empty log"),
 ])
 def test_fatal_reason(text, code, reason):
@@ -351,26 +353,24 @@ class FailingSimulator:
         return "log"
 
 
-def test_held_tail_rerun_with_a_slow_release_after_a_too_small_step():
-    simulator = FailingSimulator(["timestep too small"])
-    assert regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
-                                    20e-6, 300e-6, "held.txt") == "log"
+def test_held_tail_rerun_with_half_the_step_after_a_too_small_step():
+    simulator = FailingSimulator(["Timestep too small"])
+    assert regulation.run_held_tail(simulator, "held_3v3_05", 3.3, 20e-6, 300e-6,
+                                    "held.txt") == "log"
     assert len(simulator.decks) == 2
-    assert " 0.1n 0)" in simulator.decks[0]
-    assert simulator.decks[0].replace(" 0.1n 0)", " 1n 0)") == simulator.decks[1]
+    assert "tran 1e-10 " in simulator.decks[0]
+    assert simulator.decks[0].replace("tran 1e-10 ", "tran 5e-11 ") == simulator.decks[1]
 
 
 def test_held_tail_reruns_only_once():
     simulator = FailingSimulator(["timestep too small", "timestep too small"])
     with pytest.raises(MeasurementError, match="timestep too small"):
-        regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
-                                 20e-6, 300e-6, "held.txt")
+        regulation.run_held_tail(simulator, "held_3v3_05", 3.3, 20e-6, 300e-6, "held.txt")
     assert len(simulator.decks) == 2
 
 
 def test_held_tail_other_failure_is_not_rerun():
     simulator = FailingSimulator(["exit 1"])
     with pytest.raises(MeasurementError, match="exit 1"):
-        regulation.run_held_tail(simulator, "held_3v3_05", regulation.held_tail_deck, 3.3,
-                                 20e-6, 300e-6, "held.txt")
+        regulation.run_held_tail(simulator, "held_3v3_05", 3.3, 20e-6, 300e-6, "held.txt")
     assert len(simulator.decks) == 1
