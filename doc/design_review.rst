@@ -323,7 +323,7 @@ Figures for the locked corners come from the whole run named in the README's res
      - A crossover floor of 3 kHz with 60 degrees at the fastest corner leaves no room for the spread of the OTA and V-to-I, 4.65:1 with the cmim corner in the first design.
      - Replaced rule
      - Gm G_VI/Ccomp spreads at most 3.8:1 over every corner and split, counting the cmim corner. The OTA runs at 0.25 uA with 150 kohm of rppd degeneration, so its Gm follows 1/gm of the pair and an rppd, not an rhigh.
-     - amploop: crossovers of 3.66 to 7.81 kHz (2.13:1) over the locked corners, the splits and the crossings, cmim splits included, and phase margins of 68.1 to 79.5 degrees.
+     - amploop: crossovers of 3.66 to 7.52 kHz (2.05:1) over the locked corners, the splits and the crossings, cmim splits included, and phase margins of 68.8 to 79.5 degrees.
    * - P4
      - A 3 kHz floor does not settle within 300 us at the window's own limits.
      - Replaced rule
@@ -345,7 +345,7 @@ The revised loop keeps the detector, the OTA and the steering pair of the first 
 Crossings on the extraction
 ---------------------------
 
-We ran the crossings again on the final design, with hodxo_core as its extraction and the revised amplitude control, outside CI. The resistor-type splits take rhigh and rppd to opposite kit corner values at each locked corner, and signoff/crossings.toml holds them as corners with ``params = {rsh_rhigh = ..., rsh_rppd = ...}``. Each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``. The splits ran from 16:42 UTC and pushing at three crossings from 17:10 UTC on 2026-12-25, on the netlists of the commit that the README's results name.
+We ran the crossings again on the final design, with hodxo_core as its extraction and the revised amplitude control, outside CI. The resistor-type splits take rhigh and rppd to opposite kit corner values at each locked corner, and signoff/crossings.toml holds them as corners with ``params = {rsh_rhigh = ..., rsh_rppd = ...}``. Each run is ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``. The splits ran from 16:42 UTC (the tt split with rhigh at bcs again from 19:50 UTC), pushing at three crossings from 17:10 UTC and the other crossings from 19:29 UTC on 2026-12-25. The circuits were those of the commit that the README's results name; only benches changed after these runs.
 
 .. list-table::
    :header-rows: 1
@@ -369,17 +369,17 @@ We ran the crossings again on the final design, with hodxo_core as its extractio
      - 1020, 286
      - 4.76
      - 33.79
-     - n/a
-     - n/a
+     - 19.94
+     - 1.70
      - 0.992
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 9.28
+     - -138.38
+     - -102.28
+     - 3.95
+     - 78.6
+     - 0.00
+     - 177.0
+     - 1.27
    * - tt_rhigh_wcs_rppd_bcs
      - 1700, 234
      - 4.04
@@ -488,7 +488,7 @@ We ran the crossings again on the final design, with hodxo_core as its extractio
 
 - Every split regulates, with the start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp at the clamp. phase_noise is -137.23 dBc/Hz or better, least at ff_cold with rppd at wcs (Po 5.58 uW), so the floor of P1 holds at every split.
 - The crossover spreads from 3.66 to 6.56 kHz, 1.79:1, with at least 71.3 degrees of phase margin, and startup_time is 103 to 188 us.
-- At tt with rhigh at bcs and rppd at wcs, phasenoise, amploop and startmodel gave no figure: a held-tail run of the search stopped on a too small step at its first point, a numerical failure of the bench. The bench now reruns such a run once with a 1 ns release of the start source (hodxo/regulation.py, run_held_tail), but this split was not run again with it. The run of the same split before vgb moved (15:22 UTC) gave -138.33 dBc/Hz, a ratio of 1.69, 78.6 degrees and 176.7 us.
+- At tt with rhigh at bcs and rppd at wcs, the run from 16:42 UTC gave no phasenoise, amploop or startmodel figure: a held-tail run of the search stopped on a too small step at its first point. The bench now reruns such a run once with half the largest step (doc/failure-held-tail-first-step.md). The row of this split comes from ``signoff sim signoff/crossings.toml phasenoise amploop startmodel --corner tt_rhigh_bcs_rppd_wcs``, run from 19:50 UTC with that rerun, and its loop_gain from the run of 19:29 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -505,72 +505,72 @@ We ran the crossings again on the final design, with hodxo_core as its extractio
      - startup_time (us)
      - pushing (ppm)
    * - ff_hot_3v0
-     - 4.24
-     - -92.5
-     - 4.2e-4
-     - 70.3
+     - 3.86
+     - -88.8
+     - 1.5e-4
+     - 72.2
      - 28.38
-     - -143.69
-     - -107.50
-     - 68.1
-     - 127.8
+     - -143.75
+     - -107.55
+     - 68.8
+     - 132.0
      - 2.01
    * - ss_cold_3v6
-     - 4.83
-     - -68.2
-     - 2.9e-5
-     - 62.9
+     - 4.80
+     - -68.1
+     - 2.4e-5
+     - 63.1
      - 14.39
-     - -137.69
-     - -102.98
+     - -137.72
+     - -103.01
      - 79.1
-     - 185.3
+     - 185.6
      - not run
    * - ff_cold_res_wcs
-     - 5.01
-     - -70.4
-     - 3.4e-6
-     - 62.2
+     - 4.98
+     - -70.3
+     - 3.1e-6
+     - 62.4
      - 13.91
-     - -137.11
-     - -102.51
+     - -137.15
+     - -102.55
      - not run
      - not run
      - not run
    * - ff_cold_cap_wcs
-     - 4.02
-     - -73.7
-     - 8.6e-7
-     - 68.5
+     - 3.99
+     - -73.6
+     - 8.5e-7
+     - 68.6
      - 18.39
-     - -141.44
-     - -106.58
+     - -141.47
+     - -106.60
      - 75.1
-     - 140.6
+     - 140.9
      - not run
    * - ss_hot_res_bcs
-     - 5.37
-     - -111.0
-     - 7.6e-4
-     - 59.4
+     - 4.93
+     - -93.2
+     - 6.6e-4
+     - 65.8
      - 29.45
-     - -143.24
-     - -106.84
+     - -143.97
+     - -107.49
      - not run
      - not run
      - 7.25
    * - ss_hot_cap_bcs
-     - 6.30
-     - -79.8
-     - 1.9e-5
-     - 58.6
+     - 5.02
+     - -75.3
+     - 6.7e-4
+     - 65.5
      - 22.18
-     - -139.63
-     - -103.78
-     - 73.8
-     - 121.8
+     - -139.76
+     - -103.89
+     - 72.8
+     - 119.6
      - not run
 
-- Every row is met at every crossing. The least loop gain is 4.02 (ff_cold with cmim at wcs), the least phase-noise estimate -137.11 dBc/Hz (ff_cold with rppd at wcs), and the least phase margin 68.1 degrees at ff_hot_3v0, the fastest loop (7.81 kHz, 2.7% overshoot). Over the locked corners, the splits and these crossings the crossover spreads from 3.66 to 7.81 kHz, 2.13:1, within the 3.8:1 of P3.
-- The columns up to startup_time come from runs of 2026-12-25 from 15:22 UTC, on the extraction with the revised amplitude control but before vgb moved to 1.3 V below vdd. They were not repeated after that change, which moves only the tail sinks' and the pair's Vds. The pushing column comes from runs after it, from 17:10 UTC. Before it, pushing at ss_hot_res_bcs was 73.31 ppm and at ss_hot_rppd_bcs 72.24 ppm (doc/failure-pushing-rppd-bcs-hot.md), and ff_hot_3v0 gave 0.69 ppm.
+- Every row is met at every crossing. The least loop gain is 3.86 at ff_hot_3v0, the least phase-noise estimate -137.15 dBc/Hz (ff_cold with rppd at wcs), and the least phase margin 68.8 degrees at ff_hot_3v0, the fastest loop (7.52 kHz, 2.2% overshoot). Over the locked corners, the splits and these crossings the crossover spreads from 3.66 to 7.52 kHz, 2.05:1, within the 3.8:1 of P3.
+- The columns up to startup_time come from ``signoff sim signoff/crossings.toml loopgain kick startup biasstart phasenoise`` at the six crossings and ``amploop startmodel`` at four, run on 2026-12-25 from 19:29 UTC on the final design. The pushing column comes from runs from 17:10 UTC, after vgb moved. Before that change, pushing at ss_hot_res_bcs was 73.31 ppm and at ss_hot_rppd_bcs 72.24 ppm (doc/failure-pushing-rppd-bcs-hot.md), and ff_hot_3v0 gave 0.69 ppm.
 - duty, power, system and agreement were not run at the crossings.

@@ -112,7 +112,7 @@ phase_noise_1k misses its stretch bound by 3.6 to 6.9 dB. It is a stretch row an
 
 startup_time, also a stretch row, is met at every corner. The resonator grows to the set-point in 22 to 28 us. The control clamp holds the OTA output at the edge of the steering range during the growth, so the dead time is at most 1.6 us, and the loop's approach takes 78 to 164 us at crossovers of 3.7 to 6.5 kHz. The first-order estimate ln((r - 1)/0.01)/(2 pi fc) gives 112 to 179 us for the approach.
 
-The shortest benches, pushing and the model benches were also run outside CI at crossings of process, supply and temperature, at splits of the rppd and cmim corners and at the resistor-type splits, on the final design with the core extracted (doc/design_review.rst, section Crossings on the extraction). Every row run there is met. phase_noise is -137.11 dBc/Hz or better, the start-up tail stays 1.53 to 1.99 times the regulated one, and the crossover spreads 2.13:1. pushing first missed at ss_hot with rppd at bcs (73 ppm) and was mended by the smaller gate-bias drop, so no crossing stands in signoff/pending. At tt with rhigh at bcs and rppd at wcs, phasenoise, amploop and startmodel gave no figure: a held-tail run of the search stopped on a too small step at its first point, a numerical failure of the bench. The bench now reruns such a run once with a 1 ns release of the start source (hodxo/regulation.py, run_held_tail), but this split was not run again with it. The run of the same split before vgb moved (15:22 UTC) gave -138.33 dBc/Hz, a ratio of 1.69, 78.6 degrees and 176.7 us. Every binding row is met at every locked corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, ccomp_as_hold fails amp_loop_pm, and the layout fault pwell_ring_left_out fails lvs.
+The shortest benches, pushing and the model benches were also run outside CI at crossings of process, supply and temperature, at splits of the rppd and cmim corners and at the resistor-type splits, on the final design with the core extracted (doc/design_review.rst, section Crossings on the extraction). Every row run there is met. phase_noise is -137.15 dBc/Hz or better, the start-up tail stays 1.53 to 1.99 times the regulated one, and the crossover spreads 2.05:1. pushing first missed at ss_hot with rppd at bcs (73 ppm) and was mended by the smaller gate-bias drop, so no crossing stands in signoff/pending. At tt with rhigh at bcs and rppd at wcs a held-tail run of the search first stopped on a too small step at its first point; the bench now reruns such a run with half the largest step (doc/failure-held-tail-first-step.md), and that split gives -138.38 dBc/Hz, a ratio of 1.70, 78.6 degrees and 177.0 us. Every binding row is met at every locked corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, ccomp_as_hold fails amp_loop_pm, and the layout fault pwell_ring_left_out fails lvs.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
@@ -165,7 +165,9 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 ## Notes on the benches
 
 - Every MOS, in the macro and in the benches, carries its junction areas and perimeters, worked out from w and ng with 0.34 um of diffusion at the ends and 0.38 um between fingers.
-- pushing, power and phasenoise are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, power at 3.3 V and phasenoise at the corner's own supply. A run far from the set-point that still drifts slowly is kept for the sign of its error only.
+- pushing, power and phasenoise are Python commands that search the regulated tail by held-tail transients of the de-Qed resonator (hodxo/regulation.py) to 0.1%. pushing does so at 3.0 V and at 3.6 V, each with hodxo_bias and hodxo_ampctl on that supply, power at 3.3 V and phasenoise at the corner's own supply. A run far from the set-point that still drifts slowly is kept for the sign of its error only. A run that stops on a too small step at its first point is rerun once with half the largest step (doc/failure-held-tail-first-step.md).
+- The benches of one corner share one search (hodxo/shared.py). The first to need a point runs the search and stores it in build/points, under a key of the corner's header, the netlist without its comments, the supply and the sources of the search. The others wait on that key's lock and read the point back, and their log names the folder that searched it. `make signoff` empties build/points first. amploop and phasenoise at tt read back in this way give the same figures as their own searches did in the 18:01 run (76.903 deg and -140.255 dBc/Hz, run of 19:45 UTC).
+- duty starts the motional branch at 350 uA, near its swing at the held tail, and judges 23 periods from 0.3 us. Started by a kick, it needed 1.2 us to settle and three times the time. At tt and its 20 mismatch samples the two starts agree within 0.002 points of duty (49.639 against 49.638%, samples 48.507 to 51.375 against 48.509 to 51.377%; run of 19:45 UTC against the 18:01 run).
 - duty holds the tail master at the regulated tail of tt, stated as tail_ua in benches/duty.sp. power at tt fails when the tail it finds lies more than 2% from that value, so the deck follows every change of the set-point.
 - power also runs hodxo_bias, hodxo_ampctl and hodxo_core for 2 us on three supply sources of the same voltage, wired as in the macro and started at the regulated point, and prints the mean supply current of each over the last microsecond (bias_ua, ampctl_ua, core_ua). The core's figure holds the squarer, which shares its supply pin.
 - hodxo/blocks.py measures the blocks of the amplitude loop alone for the model. The detector is driven at f0 through 800 ohm per drain and its amplitude steps up by 10%, which gives its gain, its time to 63% and its level against the set-point. The OTA gives gm and its output resistance and capacitance by AC with the output held, and its output current against input offset by a DC sweep. A DC sweep of the master current gives the current of one tail sink per unit of master current. amploop, startmodel and agreement call these runs.

@@ -167,9 +167,9 @@ The resistor-type splits take rhigh and rppd to opposite kit corner values at ea
 | Case | Runs | Result |
 |---|---|---|
 | rhigh and rppd at opposite kit corners, at each locked corner (8 splits) | loopgain, phasenoise, amploop, startmodel; pushing at ss_hot with rppd at bcs | loop_gain 4.04 to 4.97, phase_noise -137.23 to -143.91 dBc/Hz, start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp, amp_loop_pm 71.3 to 79.5 deg, startup_time 103 to 188 us, pushing 7.20 ppm |
-| ff, 3.0 V, 125 C; ss, 3.6 V, -40 C; rppd against cmim at ff_cold and ss_hot (6 crossings) | loopgain, kick, startup, biasstart, phasenoise; amploop and startmodel at four; pushing at two | every row met; loop_gain at least 4.02, phase_noise -137.11 dBc/Hz or better, amp_loop_pm at least 68.1 deg, pushing 2.01 and 7.25 ppm |
+| ff, 3.0 V, 125 C; ss, 3.6 V, -40 C; rppd against cmim at ff_cold and ss_hot (6 crossings) | loopgain, kick, startup, biasstart, phasenoise; amploop and startmodel at four; pushing at two | every row met; loop_gain at least 3.86, phase_noise -137.15 dBc/Hz or better, amp_loop_pm at least 68.8 deg, startup_time at most 185.6 us, pushing 2.01 and 7.25 ppm |
 
-At tt with rhigh at bcs and rppd at wcs, phasenoise, amploop and startmodel gave no figure: a held-tail run of the search stopped on a too small step at its first point, a numerical failure of the bench. The bench now reruns such a run once with a 1 ns release of the start source (hodxo/regulation.py, run_held_tail), but this split was not run again with it. The run of the same split before vgb moved (15:22 UTC) gave -138.33 dBc/Hz, a ratio of 1.69, 78.6 degrees and 176.7 us. The crossings other than pushing ran before vgb moved to 1.3 V below vdd and were not repeated after it. Before that change pushing reached 73 ppm at ss_hot with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md).
+The splits ran on 2026-12-25 from 16:42 UTC, pushing at three cases from 17:10 UTC and the six crossings from 19:29 UTC. At tt with rhigh at bcs and rppd at wcs the first run gave no phasenoise, amploop or startmodel figure, because a held-tail run of the search stopped on a too small step at its first point. The bench now reruns such a run once with half the largest step (doc/failure-held-tail-first-step.md), and the split's run from 19:50 UTC gave -138.38 dBc/Hz, a ratio of 1.70, 78.6 deg and 177.0 us. Before vgb moved to 1.3 V below vdd, pushing reached 73 ppm at ss_hot with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md).
 
 ## Not run
 
