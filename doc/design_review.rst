@@ -297,8 +297,8 @@ Figures for the locked corners come from the whole run named in the README's res
    * - E3
      - The 1 kHz estimate leaves out the tail noise turned into frequency noise through the slope of Im(Zc), near -92 dBc/Hz at 1 kHz by hand.
      - Moderate
-     - Not built yet. phase_noise and phase_noise_1k still hold the Leeson part alone.
-     - None yet. Im(Zc) falls 11.8 ohm per uA of master tail near the regulated point at tt (startmodel's Zc runs), as the finding assumed.
+     - Not built into the benches yet. phase_noise and phase_noise_1k still hold the Leeson part alone. A first model of the term, beside the benches, finds the finding too mild: the reference's flicker reaches the tail above the loop's crossover, and phase_noise would be -131.45 dBc/Hz at tt and -129.23 at ss_cold (doc/failure-tail-frequency-noise.md). No fix is chosen.
+     - None in CI. Im(Zc) falls 11.8 ohm per uA of master tail near the regulated point at tt (startmodel's Zc runs), as the finding assumed. The runs of doc/failure-tail-frequency-noise.md.
    * - E4
      - model_agreement compares a line through two fitted held-tail runs with a third run between them, so it measures only the curvature between the fitted points.
      - Moderate

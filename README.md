@@ -131,6 +131,8 @@ ngspice has no periodic noise analysis, so phase_noise is a model estimate fed b
 
 The kTF/(2Po) floor of the same thesis, equations 1.1 and 1.2, reads 6 dB lower and is not used. Because F already counts every source of the core against Rm, the lecture's Rtot/Rx factor is not applied again. The bench prints F, Po, QL, fc, the regulated tail and the three largest shares of the EMF, and its log names the devices behind those shares.
 
+The estimate leaves out the tail's noise turned into frequency noise through the slope of Im(Zc) against the tail (review finding E3). A first model of that term, not yet in the benches, gives -131.45 dBc/Hz at 100 kHz at tt and -129.23 at ss_cold, so the phase_noise figures above are optimistic and the specification's -135 dBc/Hz is not shown to hold with it. The flicker noise of the constant-gm reference's NMOS pair leads (doc/failure-tail-frequency-noise.md).
+
 ## Amplitude loop and start-up model
 
 The rest of the model takes every parameter from block runs that the same bench makes at the same corner, after the regulated-point search. hodxo/amplitude.py, hodxo/amploop.py and hodxo/startup.py hold the equations, and hodxo/blocks.py the block runs.

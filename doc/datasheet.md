@@ -175,7 +175,7 @@ The splits ran on 2026-12-25 from 16:42 UTC, pushing at three cases from 17:10 U
 
 - hodxo_bias and hodxo_ampctl are not drawn, so every macro figure holds them as schematics with estimated wire loads (30 fF per route).
 - The extraction is capacitance only. Wire resistance, the isolated p-well's junction capacitance and the poly bodies' capacitance are not simulated.
-- ngspice has no periodic noise analysis, so the phase noise is an estimate from the core's linear .noise at the regulated point and the squarer's noise is not in it. The tail's noise turned into frequency noise is not in it either (finding E3).
+- ngspice has no periodic noise analysis, so the phase noise is an estimate from the core's linear .noise at the regulated point and the squarer's noise is not in it. The tail's noise turned into frequency noise is not in it either (finding E3). A first model of that term, not yet in the benches, puts phase_noise at -131.45 dBc/Hz at tt and -129.23 at ss_cold, over the specification's -135, because the reference's flicker reaches the tail above the amplitude loop's crossover (doc/failure-tail-frequency-noise.md). Until the model and the design hold that term, the phase-noise figures of this datasheet are optimistic.
 - The full-Q amplitude is taken equal to the de-Qed one at the same tail, since Rm is the same. No transistor run uses the full-Q resonator for the amplitude, and the amplitude law is a line through two held-tail runs (finding E4).
 - The power-up records use the de-Qed resonator, so their growth is some 40 times faster than at full Q. A whole-macro run at full Q was not made. It would need some 10 ms, about 800,000 periods.
 - duty, power, system and agreement were not run at the crossings, and pushing only at ff_hot_3v0 and at ss_hot with rppd at bcs.
