@@ -21,5 +21,8 @@ At 1 kHz the sum is -76.2 to -80.7 dBc/Hz, against -103 to -106 for the Leeson p
 ## What the model says about remedies
 Scaling the contributions of MN1 and MN2 in the same runs (arithmetic, not new designs) gives -135.67 dBc/Hz at tt and -133.34 at ss_cold with a tenth of their noise, and -134.17 at ss_cold with none. A quieter reference alone is not enough. The tail path also needs less noise between the loop's crossover and 100 kHz, or a smaller slope of the carrier against the tail.
 
+## Trial remedy
+A trial on the same branch (commit cdb72cf) gives the iclamp, ibset and ibdet mirrors of hodxo_bias their gate through a low-pass, 8.0 Mohm of rhigh and 5.0 pF of cmim, with a switch that bypasses it until a timer has run after the reference starts. The pole sits at 2 to 4 kHz, outside the amplitude loop's path. With the same model it gives -139.37, -139.92, -137.19 and -140.22 dBc/Hz at 100 kHz at tt, ss_hot, ss_cold and ff_cold, and leaves loop_gain, bias_start, amp_loop_pm and startup_time as they were at tt and ss_cold. It adds about 7,400 um2 and is not in this design. It was not run at the crossings, and no power-up record holds it.
+
 ## Fix
-None chosen yet. The estimate is a first cut: Zc is small-signal, and the drains' own phase against the motional current, which also moves with the tail, is left out (about 1.8 dB more at tt by one run by hand).
+None in this design yet. The estimate is a first cut: Zc is small-signal, and the drains' own phase against the motional current, which also moves with the tail, is left out (about 1.8 dB more at tt by one run by hand).
