@@ -293,7 +293,7 @@ Figures for the locked corners come from the whole run named in the README's res
      - At power-up the OTA output started near 0 V and crossed about 0.9 V before the steering pair moved the tail. At ss_cold the OTA gave 37 nA into 22 pF, a dead time of 523 us, and the tail settled within 1% only after 879 us.
      - Moderate
      - MCLAMP holds the OTA output at the edge of the steering range for as long as the detector reads below the set-point. Its level comes from a replica of the steering pair at a fifth of iclamp, with five times the rppd degeneration, whose reference side a servo holds at 1% of its tail. startmodel counts the growth, the dead time and the loop's approach from block runs.
-     - startmodel at every locked corner: 155.9, 166.9, 187.6 and 108.1 us, with at most 1.6 us of dead time. At the splits 103 to 188 us. tests/test_startup.py works a dead time and an approach by hand. The power-up records at tt and ss_cold (doc/datasheet.md).
+     - startmodel at every locked corner: 155.9, 166.8, 187.6 and 108.1 us, with at most 1.6 us of dead time. At the splits 103 to 188 us. tests/test_startup.py works a dead time and an approach by hand. The power-up records at tt and ss_cold (doc/datasheet.md).
    * - E3
      - The 1 kHz estimate leaves out the tail noise turned into frequency noise through the slope of Im(Zc), near -92 dBc/Hz at 1 kHz by hand.
      - Moderate

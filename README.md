@@ -66,7 +66,7 @@ The macro benches of signoff/hodxo.toml simulate the core as Magic extracts it, 
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of signoff/hodxo_core.toml and signoff/hodxo.toml that .ci/run made on a clean clone on 2026-12-25, started 18:01 UTC at commit c80ac53 (2674 s for `make` and `make test` on 8 cores, beside one power-up record). Both ended SIGNOFF PASS. In every macro row hodxo_core is its extraction, made lighter as described under Layout, and hodxo_bias and hodxo_ampctl are schematics. signoff prints such mixed runs as "on the schematic", so the column "Core" says which netlist the core was. phase_noise and phase_noise_1k are model estimates fed by .noise, and the amplitude-loop, start-up and agreement rows come from the model fed by block runs (see the sections below). doc/datasheet.md gathers these figures with the main curves.
+Every figure below comes from the whole `signoff run` of signoff/hodxo_core.toml and signoff/hodxo.toml that .ci/run made on a clean clone on 2026-12-25, started 22:15 UTC at commit 30f9ab4 (1873 s for `make` and `make test` on 8 cores, beside two power-up records). Both ended SIGNOFF PASS. In every macro row hodxo_core is its extraction, made lighter as described under Layout, and hodxo_bias and hodxo_ampctl are schematics. signoff prints such mixed runs as "on the schematic", so the column "Core" says which netlist the core was. phase_noise and phase_noise_1k are model estimates fed by .noise, and the amplitude-loop, start-up and agreement rows come from the model fed by block runs (see the sections below). doc/datasheet.md gathers these figures with the main curves.
 
 hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the kit's KLayout deck and matches its schematic.
 
@@ -80,7 +80,7 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 | kick_decay (dB in 1 us) | at most -20 | extracted | -73.0 | -71.0 | -68.1 | -78.3 | met |
 | kick_latch (mV) | at most 10 | extracted | 5.4e-4 | 6.5e-4 | 1.0e-4 | 2.0e-6 | met |
 | startup_growth (dB in 2 us) | at least 40 | extracted | 67.3 | 66.7 | 62.9 | 68.2 | met |
-| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.45 | 49.47 | 49.78 | met |
+| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.44 | 49.47 | 49.78 | met |
 | duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | | met |
 | pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 | met |
 | power, regulated (mW) | at most 6 | extracted | 4.01 | | | | met |
@@ -98,7 +98,7 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 | amp_loop_overshoot, model, 10% step (%) | at most 10 | extracted | 0 | 0 | 0 | 0.86 | met |
 | amplitude-loop crossover, model (kHz) | | extracted | 4.55 | 4.55 | 3.68 | 6.54 | printed |
 | model_agreement, tail held at 24 uA (%) | at most 10 | extracted | 0.10 | 2.79 | 0.11 | 0.15 | met |
-| startup_time, model, stretch (us) | at most 300 | extracted | 155.9 | 166.9 | 187.6 | 108.1 | met |
+| startup_time, model, stretch (us) | at most 300 | extracted | 155.9 | 166.8 | 187.6 | 108.1 | met |
 
 bias_start is a run of hodxo_bias alone, and the start-up tail comes from hodxo_ampctl, so neither involves the core. benches/duty.sp holds 21.76 uA, the regulated tail of tt, and power at tt finds 21.75 uA.
 
@@ -177,6 +177,6 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 
 ## Bench times
 
-The whole `signoff run` named above took 2674 s for `make` and `make test`, with a power-up record running beside it. .ci/run prints the wall-clock time of each bench run for its own run. A .ci/run made earlier the same day (from 16:00 UTC) beside the crossings and two power-up records timed out pushing at ss_hot and power at 12 and 15 min, so signoff/hodxo.toml now gives each 20 min. The other time-outs (8 min for system, 10 min for the model benches) held there. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md).
+The whole `signoff run` named above took 1873 s for `make` and `make test`, with the two power-up records running beside it at a higher priority, so that the benches had six of the eight cores. The spec group took 1436 s and the faults 380 s. The power bench at tt is the longest path: it starts after the duty samples, waits about 3 min for the search of tt and runs its 10 us macro transient and the 2 us supply run in about 10 min more. The benches used 8,333 s of CPU in all, against 16,133 s in the run from 18:01 UTC at commit c80ac53, before the search was shared and duty started from a preset swing. That earlier run took 2674 s beside one record. .ci/run prints the wall-clock time of each bench run for its own run. A run on 8 free cores was not made after these changes, so the time on a quiet machine is not measured here. A .ci/run made earlier the same day (from 16:00 UTC) beside the crossings and two power-up records timed out pushing at ss_hot and power at 12 and 15 min, so signoff/hodxo.toml gives each 20 min. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md).
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.

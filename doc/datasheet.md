@@ -40,7 +40,7 @@ hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radi
 
 ## Performance
 
-Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 18:01 UTC at commit c80ac53 (2674 s for `make` and `make test` on 8 cores, beside one power-up record) (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run. The column "Source" says how each figure is made:
+Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 22:15 UTC at commit 30f9ab4 (1873 s for `make` and `make test` on 8 cores, beside two power-up records) (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run. The column "Source" says how each figure is made:
 
 - extracted: ngspice on transistors, with hodxo_core as its Magic extraction (capacitance only, made lighter by layout/sim_netlist.py) and hodxo_bias and hodxo_ampctl as schematics;
 - schematic: ngspice on the schematics alone;
@@ -55,13 +55,13 @@ Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run 
 | startup_growth, de-Qed, 1 mV kick (dB in 2 us) | at least 40 | extracted | 67.3 | 66.7 | 62.9 | 68.2 |
 | amp_loop_pm (deg) | at least 55 | model | 76.9 | 76.9 | 79.4 | 71.4 |
 | amp_loop_overshoot, 10% step (%) | at most 10 | model | 0 | 0 | 0 | 0.86 |
-| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.45 | 49.47 | 49.78 |
+| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.44 | 49.47 | 49.78 |
 | duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | |
 | pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 |
 | phase_noise at 100 kHz (dBc/Hz) | at most -135 | model fed by .noise | -140.26 | -140.09 | -137.83 | -141.40 |
 | power, 3.3 V, 27 C (mW) | at most 6 | extracted | 4.01 | | | |
 | phase_noise_1k, stretch (dBc/Hz) | at most -110 | model fed by .noise | -105.07 | -104.41 | -103.15 | -106.40 |
-| startup_time, stretch (us) | at most 300 | model | 155.9 | 166.9 | 187.6 | 108.1 |
+| startup_time, stretch (us) | at most 300 | model | 155.9 | 166.8 | 187.6 | 108.1 |
 | model_agreement, tail held at 24 uA (%) | at most 10 | model and extracted | 0.10 | 2.79 | 0.11 | 0.15 |
 | function_typ, function (MHz) | 69.12 to 84.48 | extracted | 74.26 | 73.57 | 73.54 | 74.81 |
 | bias_start (uA) | at least 5 | schematic | 19.43 | 22.18 | 14.36 | 18.39 |
