@@ -16,6 +16,7 @@ MACRO = Path("spice/hodxo.spice")
 LIMIT_VARIABLE = "POWERUP_LIMIT_US"  # a shorter limit for trials only; the records keep 1 ms
 LIMIT_US = 1000.0  # longest run; it ends earlier once the tail has held in the band
 RECORD_STEP = 20e-9  # of the record file, and ngspice's print step
+CHECKPOINT = 10e-6  # the record so far goes to powerup.part.txt this often
 MAX_STEP = 0.25e-9
 MASTER_SPAN = (0.2, 2.0)  # of the regulated tail, wide enough for the start-up tail
 SETTLED_PCT = 1.0
@@ -81,7 +82,8 @@ def main():
         supply=number(supply), tail_gate=MACRO_TAIL, control=control, detected=detected,
         gate_low=f"{gate_low:.7g}", gate_high=f"{gate_high:.7g}",
         held_us=number((HELD_FOR + HELD_MARGIN) * 1e6), print_step=number(RECORD_STEP),
-        limit=number(limit), max_step=number(MAX_STEP), data=data))
+        limit=number(limit), max_step=number(MAX_STEP), checkpoint=number(CHECKPOINT),
+        partial="powerup.part.txt", data=data))
     cpu = cpu_seconds() - before
     costs = run_costs(log)
     trace = read_wrdata(simulator.path(data), ["time", "v(mean_square)", "v(gate_mean)",

@@ -45,13 +45,29 @@ cheld held 0 1n
 
 .control
 save mean_square gate_mean held {{control}} {{detected}}
-* The run ends once the tail has held in the band for {{held_us}} us, or at the limit.
-* ngspice tests the condition on the interpolated points, every {{print_step}} s.
-stop when v(held) > {{held_us}}
-tran {{print_step}} {{limit}} 0 {{max_step}}
-rusage all
 set wr_singlescale
 set wr_vecnames
+* The run ends once the tail has held in the band for {{held_us}} us, or at the limit.
+* ngspice tests the condition on the interpolated points, every {{print_step}} s.
+let checkpoint = {{checkpoint}}
+stop when v(held) > {{held_us}}
+stop when time > $&checkpoint
+tran {{print_step}} {{limit}} 0 {{max_step}}
+
+* CHECKPOINTS
+* The record so far is written every {{checkpoint}} s, so that a run stopped by hand
+* keeps it. Each halt clears the breakpoints, so both are set again.
+let last = length(time) - 1
+while (time[last] < {{limit}} - {{print_step}}) & (held[last] <= {{held_us}})
+  wrdata {{partial}} v(mean_square) v(gate_mean) v(held) v({{control}}) v({{detected}})
+  delete all
+  let checkpoint = checkpoint + {{checkpoint}}
+  stop when v(held) > {{held_us}}
+  stop when time > $&checkpoint
+  resume
+  let last = length(time) - 1
+end
+rusage all
 wrdata {{data}} v(mean_square) v(gate_mean) v(held) v({{control}}) v({{detected}})
 .endc
 .end

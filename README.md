@@ -149,7 +149,7 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt and at ss_cold (signoff/records.toml, benches/powerup.py), at the sign-off accuracy. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output. The 1% band of the tail is known as a band of the master's gate before the transient starts, so a meter of B-sources in benches/powerup.sp counts the time that the filtered gate spends inside it and drops to zero when it leaves, and ngspice's `stop when` ends the run once the tail has held in the band for 51 us. A run that reaches the limit of 1 ms without settling prints its figures and exits non-zero. Each record prints settle_us, stop_us, held_us, the CPU seconds per simulated microsecond (of the ngspice run, from the operating system) and the accepted and rejected steps per microsecond from ngspice's `rusage all`. On 20 us at tt the run takes 12,800 accepted and 5,900 rejected steps per simulated microsecond at some 3.5 ms of CPU per accepted step, 36 to 45 s of CPU per microsecond on a busy machine. Most accepted steps fall on the edges of the squarer and of the PLL input, and the transistor models take 82% of the time, so a shorter run, not a faster step, is what the record can gain. Looser step control either stops on a too small step or moves the envelope by more than 0.5% (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md). The records of this design were started on 2026-12-25 at 15:43 UTC. At 18:20 UTC, after 153 min of CPU each, neither had ended, and the ss_cold run was stopped by hand to leave room for the final CI run; ngspice writes a record only when its run ends, so nothing of it is kept. The tt run was still going when this was written. An earlier pair started at 14:44 UTC was stopped at 15:43 UTC when vgb moved (doc/failure-pushing-rppd-bcs-hot.md). No power-up record of the present design is shown yet.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt and at ss_cold (signoff/records.toml, benches/powerup.py), at the sign-off accuracy. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output. The 1% band of the tail is known as a band of the master's gate before the transient starts, so a meter of B-sources in benches/powerup.sp counts the time that the filtered gate spends inside it and drops to zero when it leaves, and ngspice's `stop when` ends the run once the tail has held in the band for 51 us. A run that reaches the limit of 1 ms without settling prints its figures and exits non-zero. Each record prints settle_us, stop_us, held_us, the CPU seconds per simulated microsecond (of the ngspice run, from the operating system) and the accepted and rejected steps per microsecond from ngspice's `rusage all`. On 20 us at tt the run takes 12,800 accepted and 5,900 rejected steps per simulated microsecond at some 3.5 ms of CPU per accepted step, 36 to 45 s of CPU per microsecond on a busy machine. Most accepted steps fall on the edges of the squarer and of the PLL input, and the transistor models take 82% of the time, so a shorter run, not a faster step, is what the record can gain. Looser step control either stops on a too small step or moves the envelope by more than 0.5% (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md). The run writes the record so far to powerup.part.txt every 10 us of simulated time (ngspice's `stop` and `resume`), in the columns of the final record, so a run that is stopped keeps what it has made. A first pair of records of this design, started on 2026-12-25 at 15:43 UTC, was stopped after 153 min of CPU without a record, because ngspice then wrote nothing before its run ended. A second pair, started at 19:29 UTC without the checkpoints, had not ended at 23:25 UTC after 230 min of CPU each, against about 125 to 205 min expected from startmodel's settling time plus the 51 us hold at 36 to 51 s per us, so it is not known whether the tail had left the band again or the runs were only slower. A trial of the first 25 us at tt with the checkpoints (POWERUP_LIMIT_US=25, from 22:55 UTC) took 51 s of CPU per simulated microsecond. It shows the de-Qed resonator at full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us while the tail stays at the clamp (38.8 uA), and the tail then falls at some 0.2 uA/us, to 36.4 uA at 24 us. No whole power-up record of the present design is shown yet.
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 

@@ -156,7 +156,20 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 
 `make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt and at ss_cold, until the tail has held within 1% of its regulated value for 50 us or for at most 1 ms. It records the tail current, the drain swing envelope and the OTA output at the sign-off accuracy, and prints its CPU time per simulated microsecond (README, section Records outside CI).
 
-The records of this design were started on 2026-12-25 at 15:43 UTC. At 18:20 UTC, after 153 min of CPU each, neither had ended, and the ss_cold run was stopped by hand to leave room for the final CI run; ngspice writes a record only when its run ends, so nothing of it is kept. The tt run was still going when this was written. An earlier pair started at 14:44 UTC was stopped at 15:43 UTC when vgb moved (doc/failure-pushing-rppd-bcs-hot.md). No power-up record of the present design is shown yet.
+No whole record of the present design exists yet. Two pairs were started on 2026-12-25, at 15:43 and at 19:29 UTC. The first was stopped after 153 min of CPU. The second had not ended after 230 min of CPU each when this was written, against about 125 to 205 min expected from startmodel's settling time plus the 51 us hold, and ngspice then wrote nothing before the end of a run. The bench now writes the record so far every 10 us of simulated time (README, section Records outside CI).
+
+A trial of the first 25 us at tt (from 22:55 UTC) shows the start of a record:
+
+| Time (us) | Tail, master (uA) | OTA output (V) |
+|---|---|---|
+| 2 | 38.83 | 0.015 |
+| 6 | 38.87 | 0.140 |
+| 10 | 38.82 | 0.679 |
+| 14 | 38.26 | 0.819 |
+| 18 | 37.62 | 0.874 |
+| 24 | 36.44 | 0.947 |
+
+The de-Qed resonator reaches full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us with the tail held at the clamp. At full Q the growth takes 22 to 28 us and the clamp holds the output at the edge by its end, which startmodel counts as at most 1.6 us of dead time.
 
 The model's figures to compare with are those of startmodel at tt and ss_cold: 1.0 and 1.0 us of dead time and 129.3 and 164.2 us of approach, 155.9 and 187.6 us in all with the full-Q growth. The de-Qed resonator grows some 40 times faster than the real one, so a record should settle near the dead time plus the approach after its first few microseconds.
 
