@@ -7,4 +7,4 @@ Two pairs of power-up records of the revised amplitude control ran for 153 and 2
 The record is one `tran` of up to 1 ms at the sign-off accuracy, some 51 s of CPU per simulated microsecond at tt. Whether the tail had not yet held in its band or the run was only slower could not be told from outside.
 
 ## Fix
-benches/powerup.sp sets a breakpoint every 10 us of simulated time beside the `stop when` of the settled tail. At each halt it writes the record so far to powerup.part.txt, clears both breakpoints, sets them again and resumes. A 25 us trial at tt wrote the file at 10 and 20 us and ended with the same figures and step counts per microsecond as before.
+benches/powerup.sp sets a breakpoint every 10 us of simulated time beside the `stop when` of the settled tail. At each halt it writes the record so far to powerup.part.txt, clears both breakpoints, sets them again and resumes. A 25 us trial at tt wrote the file at 10 and 20 us and took 13,100 accepted and 6,000 rejected steps per simulated microsecond, against 12,800 and 5,900 on 20 us without the breakpoints.
