@@ -177,6 +177,6 @@ The first command creates the virtual environment build/venv with the hodxo Pyth
 
 ## Bench times
 
-The whole `signoff run` named above took 1873 s for `make` and `make test`, with the two power-up records running beside it at a higher priority, so that the benches had six of the eight cores. The spec group took 1436 s and the faults 380 s. The power bench at tt is the longest path: it starts after the duty samples, waits about 3 min for the search of tt and runs its 10 us macro transient and the 2 us supply run in about 10 min more. The benches used 8,333 s of CPU in all, against 16,133 s in the run from 18:01 UTC at commit c80ac53, before the search was shared and duty started from a preset swing. That earlier run took 2674 s beside one record. .ci/run prints the wall-clock time of each bench run for its own run. A run on 8 free cores was not made after these changes, so the time on a quiet machine is not measured here. A .ci/run made earlier the same day (from 16:00 UTC) beside the crossings and two power-up records timed out pushing at ss_hot and power at 12 and 15 min, so signoff/hodxo.toml gives each 20 min. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md).
+The whole `signoff run` named above took 1873 s for `make` and `make test`, with the two power-up records running beside it at a higher priority, so that the benches had six of the eight cores. The spec group took 1436 s and the faults 380 s. The power bench at tt is the longest path, 785 s: it starts after the duty samples, runs its own search of tt (its key holds the macro's netlist too, so it does not share the search of phasenoise) and then its 10 us macro transient and the 2 us supply run. The benches used 8,333 s of CPU in all, against 16,133 s in the run from 18:01 UTC at commit c80ac53, before the search was shared and duty started from a preset swing. That earlier run took 2674 s beside one record. .ci/run prints the wall-clock time of each bench run for its own run. A run on 8 free cores was not made after these changes, so the time on a quiet machine is not measured here. A .ci/run made earlier the same day (from 16:00 UTC) beside the crossings and two power-up records timed out pushing at ss_hot and power at 12 and 15 min, so signoff/hodxo.toml gives each 20 min. An earlier whole run on the full extraction took 1806 s (doc/failure-extracted-bench-time.md).
 
 Design failures met on the way are kept in doc/, and the review of the plan is in doc/design_review.rst.
