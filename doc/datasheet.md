@@ -169,7 +169,7 @@ A trial of the first 25 us at tt (from 22:55 UTC) shows the start of a record:
 | 18 | 37.62 | 0.874 |
 | 24 | 36.44 | 0.947 |
 
-The de-Qed resonator reaches full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us with the tail held at the clamp. At full Q the growth takes 22 to 28 us, and startmodel takes the output to sit at the clamp level by then, with at most 1.6 us of dead time. The ramp of the trial, 25 to 140 mV/us between 2 and 10 us, is faster than the OTA's 0.25 uA into 20 pF, so the clamp lifts the output here too, but no transistor run at full Q shows that it does so within the growth.
+The de-Qed resonator reaches full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us with the tail held at the clamp. At full Q the growth takes 22 to 28 us, and startmodel takes the output to sit at the clamp level by then, with at most 1.6 us of dead time. The ramp of the trial, 25 to 140 mV/us between 2 and 10 us, is faster than the OTA's 0.25 uA into 20 pF can give, which points to the clamp lifting the output, but no transistor run at full Q shows that it does so within the growth.
 
 The model's figures to compare with are those of startmodel at tt and ss_cold: 1.0 and 1.0 us of dead time and 129.3 and 164.2 us of approach, 155.9 and 187.6 us in all with the full-Q growth. The de-Qed resonator grows some 40 times faster than the real one, so a record should settle near the dead time plus the approach after its first few microseconds.
 
