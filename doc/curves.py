@@ -1,4 +1,5 @@
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -166,9 +167,9 @@ def startup_runs(spec):
 
 
 # POWER-UP
-def powerup_records(root):
+def powerup_records(root, corners=POWERUP_CORNERS):
     records = {}
-    for corner in POWERUP_CORNERS:
+    for corner in corners:
         folder = Path(root) / corner / "spec" / "powerup" / corner
         record = read_columns(folder / "powerup.csv", POWERUP_COLUMNS, gaps=("tail_ua",))
         record.update(read_figures(folder / "command.log", POWERUP_FIGURES))
@@ -262,8 +263,8 @@ def draw_startup(spec, path, label):
     save(figure, path, label)
 
 
-def draw_powerup(root, path, label):
-    records = powerup_records(root)
+def draw_powerup(root, path, label, corners=POWERUP_CORNERS):
+    records = powerup_records(root, corners)
     figure, (tail_axis, envelope_axis, control_axis) = new_figure(3)
     for corner, record in records.items():
         regulated = record["regulated_tail_ua"]
@@ -355,6 +356,9 @@ def arguments(argv):
                                               "by default the one of --run")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--only", nargs="+", choices=[name for name, *_ in CURVES])
+    parser.add_argument("--powerup-corners", nargs="+", choices=POWERUP_CORNERS,
+                        default=list(POWERUP_CORNERS),
+                        help="records to draw, while another has not ended")
     parser.add_argument("--allow-missing", action="store_true",
                         help="exit with zero even when a curve had no input")
     return parser.parse_args(argv)
@@ -371,6 +375,10 @@ def main(argv=None):
         if options.only and name not in options.only:
             continue
         image = options.out / f"{name}.png"
+        if name == "powerup":
+            corners = options.powerup_corners
+            needed = [f"{corner}/spec/powerup/{corner}/powerup.csv" for corner in corners]
+            draw = functools.partial(draw_powerup, corners=corners)
         missing = [path for path in needed if not (roots[source] / path).exists()]
         if missing:
             print(f"{image}: skipped, no {roots[source] / missing[0]}")

@@ -119,7 +119,7 @@ The first cut was reviewed once it met every transistor row, with the tail held 
      - No transistor run shows the amplitude loop taking over after power-up, and the OTA slews for some 45 us from a discharged compensation capacitor.
      - Moderate
      - The start-up model adds the slewing time, and a power-up record runs the whole macro from a supply ramp at tt and ss_cold.
-     - startmodel of the first amplitude control at every corner: growth 23 to 29 us and slewing 125 to 683 us, 154 to 706 us in all (stretch row startup_time, missed at ss_cold). The revised control is in finding E2. The power-up records at tt and ss_cold (`make powerup`) have not ended yet, and doc/datasheet.md, section Power-up record, says where they stand.
+     - startmodel of the first amplitude control at every corner: growth 23 to 29 us and slewing 125 to 683 us, 154 to 706 us in all (stretch row startup_time, missed at ss_cold). The revised control is in finding E2. The power-up record at tt has ended and the one at ss_cold had not; doc/datasheet.md, section Power-up record, says where they stand.
    * - S4
      - The plan's F near 10 and regulated tail of 2 x 450 uA were assumptions that no bench measured, so phase_noise stood unbuilt while the rest closed.
      - Moderate
@@ -293,7 +293,7 @@ Figures for the locked corners come from the whole run named in the README's res
      - At power-up the OTA output started near 0 V and crossed about 0.9 V before the steering pair moved the tail. At ss_cold the OTA gave 37 nA into 22 pF, a dead time of 523 us, and the tail settled within 1% only after 879 us.
      - Moderate
      - MCLAMP holds the OTA output at the edge of the steering range for as long as the detector reads below the set-point. Its level comes from a replica of the steering pair at a fifth of iclamp, with five times the rppd degeneration, whose reference side a servo holds at 1% of its tail. startmodel counts the growth, the dead time and the loop's approach from block runs.
-     - startmodel at every locked corner: 155.9, 166.8, 187.6 and 108.1 us, with at most 1.6 us of dead time. At the splits 103 to 188 us. tests/test_startup.py works a dead time and an approach by hand. No whole power-up record of this design has ended yet; a 25 us trial at tt shows the start (doc/datasheet.md, section Power-up record).
+     - startmodel at every locked corner: 155.9, 166.8, 187.6 and 108.1 us, with at most 1.6 us of dead time. At the splits 103 to 188 us. tests/test_startup.py works a dead time and an approach by hand. The power-up record at tt settles with no overshoot, within 1% of its end value after 174 us; the record at ss_cold had not ended (doc/datasheet.md, section Power-up record).
    * - E3
      - The 1 kHz estimate leaves out the tail noise turned into frequency noise through the slope of Im(Zc), near -92 dBc/Hz at 1 kHz by hand.
      - Moderate
@@ -308,7 +308,7 @@ Figures for the locked corners come from the whole run named in the README's res
      - The power bench's 10 us run of the whole macro starts at the searched point, so it cannot show a small error of that point.
      - Minor
      - The README and the datasheet say what the run shows. With the OTA's 2.09 uS and 20.0 pF and the V-to-I's 25.3 uA/V at tt, moving the tail by 1% in 10 us takes 8.2 mV of error, which the error slope of 11.2 mV/uA turns into 0.74 uA, 3.4% of the tail. The run cannot show a regulated-point error below about 3%.
-     - Open. The power-up records are to show the regulated tail on the whole macro within 1%, and none of this design has ended yet.
+     - The power-up record at tt: the whole macro regulates at 21.926 uA, 0.9% above the searched 21.731 uA, inside the 1% band from 231 us. The record at ss_cold had not ended.
    * - P1
      - A carrier window of 2 dB over corners and splits cannot be met with like components, whose carrier follows the reference current squared.
      - Replaced rule

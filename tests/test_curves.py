@@ -172,6 +172,13 @@ def test_powerup_records_with_their_figures(tmp_path):
     assert records["tt"]["time_us"][-1] == pytest.approx(0.04)
 
 
+def test_powerup_records_of_one_corner(tmp_path):
+    powerup_run(tmp_path, "regulated_tail_ua = 21.7312\nsettle_us = 231.16\n")
+    records = curves.powerup_records(tmp_path, ["tt"])
+    assert list(records) == ["tt"]
+    assert records["tt"]["settle_us"] == pytest.approx(231.16)
+
+
 def test_powerup_without_settling_time_fails(tmp_path):
     powerup_run(tmp_path, "regulated_tail_ua = 20.7128\n")
     with pytest.raises(MeasurementError, match=r"tt/command.log: no figure settle_us"):

@@ -106,7 +106,7 @@ The phase-noise margin is least at ss_cold, 2.83 dB, where the constant-gm curre
 
 The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 22.03 uA at 3.0 V and 21.47 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.56 V and 1.59 V and the pair's Vds at 1.613 V and 1.617 V. Im(Zc) moves 2.3 ohm with the supply. vgb hangs 1.25 to 1.37 V below vdd, which leaves the tail sinks out of triode at 3.0 V and 125 C even with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md).
 
-The power bench starts the whole macro at the regulated point that its search found, with the OTA output and the hold node set there, and runs it for 10 us. It draws 4.01 mW at tt and holds its tail within 0.15% over the last 5 us. In 10 us the loop can move the tail only as far as the OTA's current allows: with its gm of 2.09 uS into 20.0 pF and the V-to-I's 25.3 uA/V at tt, a 1% move takes 8.2 mV of error, which the error slope of 11.2 mV/uA turns into 0.74 uA. So the run shows that the macro holds the searched point, but it cannot show an error of that point below about 3% of the tail. The power-up records (doc/datasheet.md, section Power-up record) show the regulated tail on the whole macro within 1%.
+The power bench starts the whole macro at the regulated point that its search found, with the OTA output and the hold node set there, and runs it for 10 us. It draws 4.01 mW at tt and holds its tail within 0.15% over the last 5 us. In 10 us the loop can move the tail only as far as the OTA's current allows: with its gm of 2.09 uS into 20.0 pF and the V-to-I's 25.3 uA/V at tt, a 1% move takes 8.2 mV of error, which the error slope of 11.2 mV/uA turns into 0.74 uA. So the run shows that the macro holds the searched point, but it cannot show an error of that point below about 3% of the tail. The power-up record at tt shows it: the whole macro regulates at 21.926 uA, 0.9% above the searched 21.731 uA (doc/datasheet.md, section Power-up record).
 
 phase_noise_1k misses its stretch bound by 3.6 to 6.9 dB. It is a stretch row and gates nothing. At 1 kHz the Leeson term with QL near 870 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB more.
 
@@ -149,7 +149,7 @@ The rest of the model takes every parameter from block runs that the same bench 
 
 ## Records outside CI
 
-`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt and at ss_cold (signoff/records.toml, benches/powerup.py), at the sign-off accuracy. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output. The 1% band of the tail is known as a band of the master's gate before the transient starts, so a meter of B-sources in benches/powerup.sp counts the time that the filtered gate spends inside it and drops to zero when it leaves, and ngspice's `stop when` ends the run once the tail has held in the band for 51 us. A run that reaches the limit of 1 ms without settling prints its figures and exits non-zero. Each record prints settle_us, stop_us, held_us, the CPU seconds per simulated microsecond (of the ngspice run, from the operating system) and the accepted and rejected steps per microsecond from ngspice's `rusage all`. On 20 us at tt the run takes 12,800 accepted and 5,900 rejected steps per simulated microsecond at some 3.5 ms of CPU per accepted step, 36 to 45 s of CPU per microsecond on a busy machine. Most accepted steps fall on the edges of the squarer and of the PLL input, and the transistor models take 82% of the time, so a shorter run, not a faster step, is what the record can gain. Looser step control either stops on a too small step or moves the envelope by more than 0.5% (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md). The run writes the record so far to powerup.part.txt every 10 us of simulated time (ngspice's `stop` and `resume`), in the columns of the final record, so a run that is stopped keeps what it has made. A first pair of records of this design, started on 2026-12-25 at 15:43 UTC, was stopped after 153 min of CPU without a record, because ngspice then wrote nothing before its run ended. A second pair, started at 19:29 UTC without the checkpoints, had not ended at 23:25 UTC after 230 min of CPU each, against about 125 to 205 min expected from startmodel's settling time plus the 51 us hold at 36 to 51 s per us, so it is not known whether the tail had left the band again or the runs were only slower. A trial of the first 25 us at tt with the checkpoints (POWERUP_LIMIT_US=25, from 22:55 UTC) took 51 s of CPU per simulated microsecond. It shows the de-Qed resonator at full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us while the tail stays at the clamp (38.8 uA), and the tail then falls at some 0.2 uA/us, to 36.4 uA at 24 us. No whole power-up record of the present design is shown yet.
+`make -j2 powerup` runs the whole hodxo from a supply ramp with the de-Qed resonator at tt and at ss_cold (signoff/records.toml, benches/powerup.py), at the sign-off accuracy. It first finds the regulated tail as power does, then records the tail current (read from the master's gate through a DC sweep of the master), the drain swing envelope and the OTA output. The 1% band of the tail is known as a band of the master's gate before the transient starts, so a meter of B-sources in benches/powerup.sp counts the time that the filtered gate spends inside it and drops to zero when it leaves, and ngspice's `stop when` ends the run once the tail has held in the band for 51 us. A run that reaches the limit of 1 ms without settling prints its figures and exits non-zero. Each record prints settle_us, stop_us, held_us, the CPU seconds per simulated microsecond (of the ngspice run, from the operating system) and the accepted and rejected steps per microsecond from ngspice's `rusage all`. On 20 us at tt the run takes 12,800 accepted and 5,900 rejected steps per simulated microsecond at some 3.5 ms of CPU per accepted step, 36 to 45 s of CPU per microsecond on a busy machine. Most accepted steps fall on the edges of the squarer and of the PLL input, and the transistor models take 82% of the time, so a shorter run, not a faster step, is what the record can gain. Looser step control either stops on a too small step or moves the envelope by more than 0.5% (doc/failure-powerup-timestep.md, doc/failure-powerup-looser-steps.md). The run writes the record so far to powerup.part.txt every 10 us of simulated time (ngspice's `stop` and `resume`), in the columns of the final record, so a run that is stopped keeps what it has made. The record at tt of the present design, started on 2026-12-25 at 19:29 UTC at commit 467268a, ended at 282 us after 14,316 s of CPU (50.7 s per us, 12,750 accepted and 5,778 rejected steps per us). It settles with no overshoot or ringing at 21.926 uA, 0.9% above the searched 21.731 uA, within 1% of that end value after 174 us and in the band around the searched value after 231 us (doc/datasheet.md, section Power-up record). The record at ss_cold had not ended when this was written. A first pair, started at 15:43 UTC, was stopped after 153 min of CPU and left nothing, because ngspice then wrote no record before the end of a run (doc/failure-powerup-no-partial-record.md).
 
 `make curves SIGNOFF_RUN=... POWERUP_RUN=... RUN_LABEL="..."` draws the datasheet's curves with doc/curves.py from a signoff run folder and the power-up records, and names the run in each picture. It installs matplotlib into the venv, which nothing else uses.
 

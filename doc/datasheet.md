@@ -156,22 +156,25 @@ hodxo_core as drawn by layout/hodxo_core.tcl.
 
 `make -j2 powerup` runs the whole macro from a 1 us supply ramp with the de-Qed resonator, at tt and at ss_cold, until the tail has held within 1% of its regulated value for 50 us or for at most 1 ms. It records the tail current, the drain swing envelope and the OTA output at the sign-off accuracy, and prints its CPU time per simulated microsecond (README, section Records outside CI).
 
-No whole record of the present design exists yet. Two pairs were started on 2026-12-25, at 15:43 and at 19:29 UTC. The first was stopped after 153 min of CPU. The second had not ended after 230 min of CPU each when this was written, against about 125 to 205 min expected from startmodel's settling time plus the 51 us hold, and ngspice then wrote nothing before the end of a run. The bench now writes the record so far every 10 us of simulated time (README, section Records outside CI).
+The record at tt, started on 2026-12-25 at 19:29 UTC at commit 467268a, ended after 282 us of simulated time and 14,316 s of CPU (50.7 s per us). The record at ss_cold had not ended when this was written, after more than 250 min of CPU. A first pair, started at 15:43 UTC, was stopped after 153 min of CPU, when ngspice wrote nothing before the end of a run. The bench now writes the record so far every 10 us of simulated time (README, section Records outside CI).
 
-A trial of the first 25 us at tt (from 22:55 UTC) shows the start of a record:
+![Power-up record](powerup.png)
 
-| Time (us) | Tail, master (uA) | OTA output (V) |
+| Figure at tt | Record | startmodel |
 |---|---|---|
-| 2 | 38.83 | 0.015 |
-| 6 | 38.87 | 0.140 |
-| 10 | 38.82 | 0.679 |
-| 14 | 38.26 | 0.819 |
-| 18 | 37.62 | 0.874 |
-| 24 | 36.44 | 0.947 |
+| regulated tail (uA, master) | 21.926 at the end | 21.731 (search) |
+| tail within 1% of its own end value (us) | 173.5 | |
+| tail within 1% of the searched value, settle_us (us) | 231.2 | 155.9 (growth 25.6, dead 1.0, approach 129.3) |
+| time constant of the last approach (us) | 33 (100 to 150 us) | 35 (crossover 4.55 kHz) |
+| overshoot, crossings of the searched value after 141 us | none, 0 | 0% |
 
-The de-Qed resonator reaches full swing within 2 us, before the control clamp has lifted the OTA output, so the output climbs from 0 V to the edge of the steering range in about 11 us with the tail held at the clamp. At full Q the growth takes 22 to 28 us, and startmodel takes the output to sit at the clamp level by then, with at most 1.6 us of dead time. The ramp of the trial, 25 to 140 mV/us between 2 and 10 us, is faster than the OTA's 0.25 uA into 20 pF can give, which points to the clamp lifting the output, but no transistor run at full Q shows that it does so within the growth.
+- The loop takes over without ringing or a limit cycle. The tail falls from the clamp (38.9 uA) straight to its end value, and the ripple over the last 50 us is 0.16% of the tail.
+- The macro regulates 0.9% above the tail that the held-tail search finds. The OTA's input offset at balance, 1.46 mV at tt, accounts for about 0.6% at the error slope of 11.2 mV/uA. So the record settles into the 1% band around the searched value only at 231 us, and within 1% of its own end value at 174 us.
+- The de-Qed resonator grows within 2 us, so the record holds some 11 us of dead time (the OTA output climbs from 0 V to the edge of the steering range) where full Q holds 25.6 us of growth and at most 1.6 us of dead time. Its last approach has the time constant of the model's crossover, but the whole approach is some 30 us longer than startmodel's.
 
-The model's figures to compare with are those of startmodel at tt and ss_cold: 1.0 and 1.0 us of dead time and 129.3 and 164.2 us of approach, 155.9 and 187.6 us in all with the full-Q growth. The de-Qed resonator grows some 40 times faster than the real one, so a record should settle near the dead time plus the approach after its first few microseconds.
+In the record the OTA output climbs at 25 to 140 mV/us between 2 and 10 us, faster than the OTA's 0.25 uA into 20 pF can give, which points to the clamp lifting it. No transistor run at full Q shows that the clamp has done so by the end of the growth, as startmodel takes it.
+
+At ss_cold startmodel gives 22.5 us of growth, 1.0 us of dead time and 164.2 us of approach, 187.6 us in all. The de-Qed resonator grows some 40 times faster than the real one, so a record should settle near the dead time plus the approach after its first few microseconds.
 
 ## Crossings
 
