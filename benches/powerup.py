@@ -16,7 +16,8 @@ MACRO = Path("spice/hodxo.spice")
 LIMIT_VARIABLE = "POWERUP_LIMIT_US"  # a shorter limit for trials only; the records keep 1 ms
 LIMIT_US = 1000.0  # longest run; it ends earlier once the tail has held in the band
 RECORD_STEP = 20e-9  # of the record file, and ngspice's print step
-CHECKPOINT = 10e-6  # the record so far goes to powerup.part.txt this often
+CHECKPOINT = 10e-6  # the record so far goes to PARTIAL this often
+PARTIAL = "powerup.part.txt"
 MAX_STEP = 0.25e-9
 MASTER_SPAN = (0.2, 2.0)  # of the regulated tail, wide enough for the start-up tail
 SETTLED_PCT = 1.0
@@ -76,6 +77,7 @@ def main():
     gate_low, gate_high = gate_at(point.tail - band, master), gate_at(point.tail + band, master)
     note(f"{supply:.2f} V: band {gate_low:.5f} to {gate_high:.5f} V at the master's gate")
     data = "powerup.txt"
+    record = ["v(mean_square)", "v(gate_mean)", "v(held)", f"v({control})", f"v({detected})"]
     before = cpu_seconds()
     log = simulator.run("powerup", fill(
         "powerup.sp", includes=include_lines(simulator.includes), options=OPTIONS,
@@ -83,11 +85,10 @@ def main():
         gate_low=f"{gate_low:.7g}", gate_high=f"{gate_high:.7g}",
         held_us=number((HELD_FOR + HELD_MARGIN) * 1e6), print_step=number(RECORD_STEP),
         limit=number(limit), max_step=number(MAX_STEP), checkpoint=number(CHECKPOINT),
-        partial="powerup.part.txt", data=data))
+        partial=PARTIAL, record=" ".join(record), data=data))
     cpu = cpu_seconds() - before
     costs = run_costs(log)
-    trace = read_wrdata(simulator.path(data), ["time", "v(mean_square)", "v(gate_mean)",
-                                               "v(held)", f"v({control})", f"v({detected})"])
+    trace = read_wrdata(simulator.path(data), ["time", *record])
     t = trace["time"]
     envelope = np.sqrt(2 * np.clip(trace["v(mean_square)"], 0, None))
     gate = trace["v(gate_mean)"]

@@ -59,7 +59,7 @@ tran {{print_step}} {{limit}} 0 {{max_step}}
 * keeps it. Each halt clears the breakpoints, so both are set again.
 let last = length(time) - 1
 while (time[last] < {{limit}} - {{print_step}}) & (held[last] <= {{held_us}})
-  wrdata {{partial}} v(mean_square) v(gate_mean) v(held) v({{control}}) v({{detected}})
+  wrdata {{partial}} {{record}}
   delete all
   let checkpoint = checkpoint + {{checkpoint}}
   stop when v(held) > {{held_us}}
@@ -68,6 +68,6 @@ while (time[last] < {{limit}} - {{print_step}}) & (held[last] <= {{held_us}})
   let last = length(time) - 1
 end
 rusage all
-wrdata {{data}} v(mean_square) v(gate_mean) v(held) v({{control}}) v({{detected}})
+wrdata {{data}} {{record}}
 .endc
 .end

@@ -167,6 +167,10 @@ def startup_runs(spec):
 
 
 # POWER-UP
+def powerup_files(corners=POWERUP_CORNERS):
+    return [f"{corner}/spec/powerup/{corner}/powerup.csv" for corner in corners]
+
+
 def powerup_records(root, corners=POWERUP_CORNERS):
     records = {}
     for corner in corners:
@@ -332,13 +336,12 @@ def draw_amploop(spec, path, label):
 
 # CURVES
 # name, source, inputs that must exist, drawing
-# A power-up run writes its record only at the end, so the record itself is what it needs.
+# A power-up run writes its whole record only at the end, so that record is what it needs.
 CURVES = [
     ("phase_noise", "signoff", ["phasenoise/tt"], draw_phase_noise),
     ("zc_tail", "signoff", ["startmodel"], draw_zc_tail),
     ("startup", "signoff", ["startmodel"], draw_startup),
-    ("powerup", "powerup",
-     [f"{corner}/spec/powerup/{corner}/powerup.csv" for corner in POWERUP_CORNERS], draw_powerup),
+    ("powerup", "powerup", powerup_files(), draw_powerup),
     ("duty", "signoff", ["duty/tt_sample_1"], draw_duty),
     ("amploop", "signoff", ["amploop"], draw_amploop),
 ]
@@ -377,7 +380,7 @@ def main(argv=None):
         image = options.out / f"{name}.png"
         if name == "powerup":
             corners = options.powerup_corners
-            needed = [f"{corner}/spec/powerup/{corner}/powerup.csv" for corner in corners]
+            needed = powerup_files(corners)
             draw = functools.partial(draw_powerup, corners=corners)
         missing = [path for path in needed if not (roots[source] / path).exists()]
         if missing:
