@@ -26,7 +26,7 @@ Findings of the first review
      - At a regulated 2 x 200 uA the motional current and Po are too small, and the noise floor lies above -135 dBc/Hz.
      - Serious
      - Regulate near 2 x 450 uA, a set-point amplitude of 0.26 V on the drains.
-     - Superseded by S1. With the degenerated tails and the rhigh set-point, the regulated motional current is 316 to 359 uA over the four corners (Po 10.0 to 12.9 uW), and phase_noise is met at every corner.
+     - Superseded by S1. With the degenerated tails and the rhigh set-point, the regulated motional current is 316 to 359 uA over the four corners (Po 10.0 to 12.9 uW), and the Leeson part of phase_noise is met at every corner.
    * - D3
      - A set-point that moves as 1/(mu R) while the clamp does not leaves no regulated point at 125 C.
      - Serious
@@ -252,7 +252,7 @@ The locked corners pair slow devices with 3.0 V and fast ones with 3.6 V, and mo
      - -138.39
      - -102.06
 
-Every row is met at every crossing, so nothing needed mending and no crossing stands in signoff/pending. The least phase-noise margin is at ss_hot with cmim at bcs, where 1 + F is 12.9 and Po 12.3 uW. The least loop gain is 3.92 at ff_hot_3v0. phase_noise_1k is missed at every crossing as at the locked corners. It is a stretch row and is printed, not met.
+Every row run is met at every crossing, phase_noise by its Leeson part alone, so nothing needed mending and no crossing stands in signoff/pending. The least margin of the Leeson part of phase_noise is at ss_hot with cmim at bcs, where 1 + F is 12.9 and Po 12.3 uW. The least loop gain is 3.92 at ff_hot_3v0. phase_noise_1k is missed at every crossing as at the locked corners. It is a stretch row and is printed, not met.
 
 pushing at ff_hot_3v0 (ff, 125 C, the bench sets 3.0 V and 3.6 V itself) checks review finding D3 at the hot fast crossing. A regulated point exists at both supplies: the tail master settles at 20.39 uA at 3.0 V and 19.84 uA at 3.6 V, with the OTA output at 1.90 V and 2.10 V, and pushing is 1.96 ppm.
 
@@ -288,17 +288,17 @@ Figures for the locked corners come from the whole run named in the README's res
      - The set-point resistor RSET was rhigh while the bias resistor, the loads and the tail degeneration are rppd, so the carrier went as (rhigh/rppd)^2.8. With the two sheet resistances at opposite kit corner values the estimate reached -134.2 dBc/Hz at tt and -133.7 dBc/Hz at ss_hot, and at ss_cold with rppd at bcs the regulated tail came within 7% of the clamp.
      - Serious
      - RSET is an rppd of 20.4 kohm (1u x 78.5u), so the set-point is ibset times an rppd and the motional current follows the reference current. The OTA's degeneration is rppd too. The clamp rises to 2.3 times the reference current (MP3 and MPC3 at 92u), so that the start-up tail stays 1.5 to 2.0 times the regulated one. doc/failure-ampctl-carrier-floor.md keeps the first attempt, whose carrier fell below its floor at ss_cold.
-     - phasenoise at every locked corner in CI: -140.26, -140.09, -137.83 and -141.40 dBc/Hz at tt, ss_hot, ss_cold and ff_cold, with the start-up tail 1.77, 1.54, 1.63 and 1.99 times the regulated one. At the eight splits phase_noise is -137.23 to -143.91 dBc/Hz and the ratio 1.53 to 1.99.
+     - phasenoise at every locked corner in CI: -140.26, -140.09, -137.83 and -141.40 dBc/Hz at tt, ss_hot, ss_cold and ff_cold, with the start-up tail 1.77, 1.54, 1.63 and 1.99 times the regulated one. At the eight splits the Leeson part of phase_noise is -137.23 to -143.91 dBc/Hz and the ratio 1.53 to 1.99.
    * - E2
      - At power-up the OTA output started near 0 V and crossed about 0.9 V before the steering pair moved the tail. At ss_cold the OTA gave 37 nA into 22 pF, a dead time of 523 us, and the tail settled within 1% only after 879 us.
      - Moderate
      - MCLAMP holds the OTA output at the edge of the steering range for as long as the detector reads below the set-point. Its level comes from a replica of the steering pair at a fifth of iclamp, with five times the rppd degeneration, whose reference side a servo holds at 1% of its tail. startmodel counts the growth, the dead time and the loop's approach from block runs.
      - startmodel at every locked corner: 155.9, 166.8, 187.6 and 108.1 us, with at most 1.6 us of dead time. At the splits 103 to 188 us. tests/test_startup.py works a dead time and an approach by hand. The power-up record at tt settles with no overshoot, within 1% of its end value after 174 us; the record at ss_cold had not ended (doc/datasheet.md, section Power-up record).
    * - E3
-     - The 1 kHz estimate leaves out the tail noise turned into frequency noise through the slope of Im(Zc), near -92 dBc/Hz at 1 kHz by hand.
-     - Moderate
-     - Not built into the benches yet. phase_noise and phase_noise_1k still hold the Leeson part alone. A first model of the term, beside the benches, finds the finding too mild: the reference's flicker reaches the tail above the loop's crossover, and phase_noise would be -131.45 dBc/Hz at tt and -129.23 at ss_cold (doc/failure-tail-frequency-noise.md). No fix is chosen.
-     - None in CI. Im(Zc) falls 11.8 ohm per uA of master tail near the regulated point at tt (startmodel's Zc runs), as the finding assumed. The runs of doc/failure-tail-frequency-noise.md.
+     - phase_noise leaves out the tail's noise turned into frequency noise through the slope of Im(Zc).
+     - Serious
+     - None chosen. With this term phase_noise fails at tt, ss_cold and ff_cold, -129.23 dBc/Hz at ss_cold (doc/failure-tail-frequency-noise.md).
+     - None in CI; signoff/pending lists it.
    * - E4
      - model_agreement compares a line through two fitted held-tail runs with a third run between them, so it measures only the curvature between the fitted points.
      - Moderate
@@ -486,7 +486,7 @@ We ran the crossings again on the final design, with hodxo_core as its extractio
      - 107.7
      - 1.60
 
-- Every split regulates, with the start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp at the clamp. phase_noise is -137.23 dBc/Hz or better, least at ff_cold with rppd at wcs (Po 5.58 uW), so the floor of P1 holds at every split.
+- Every split regulates, with the start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp at the clamp. The Leeson part of phase_noise is -137.23 dBc/Hz or better, least at ff_cold with rppd at wcs (Po 5.58 uW), so the floor of P1 holds at every split.
 - The crossover spreads from 3.66 to 6.56 kHz, 1.79:1, with at least 71.3 degrees of phase margin, and startup_time is 103 to 188 us.
 - At tt with rhigh at bcs and rppd at wcs, the run from 16:42 UTC gave no phasenoise, amploop or startmodel figure: a held-tail run of the search stopped on a too small step at its first point. The bench now reruns such a run once with half the largest step (doc/failure-held-tail-first-step.md). The row of this split comes from ``signoff sim signoff/crossings.toml phasenoise amploop startmodel --corner tt_rhigh_bcs_rppd_wcs``, run from 19:50 UTC with that rerun, and its loop_gain from the run of 19:29 UTC.
 
@@ -571,6 +571,6 @@ We ran the crossings again on the final design, with hodxo_core as its extractio
      - 119.6
      - not run
 
-- Every row is met at every crossing. The least loop gain is 3.86 at ff_hot_3v0, the least phase-noise estimate -137.15 dBc/Hz (ff_cold with rppd at wcs), and the least phase margin 68.8 degrees at ff_hot_3v0, the fastest loop (7.52 kHz, 2.2% overshoot). Over the locked corners, the splits and these crossings the crossover spreads from 3.66 to 7.52 kHz, 2.05:1, within the 3.8:1 of P3.
+- Every row run is met at every crossing, phase_noise by its Leeson part alone. The least loop gain is 3.86 at ff_hot_3v0, the least Leeson part of phase_noise -137.15 dBc/Hz (ff_cold with rppd at wcs), and the least phase margin 68.8 degrees at ff_hot_3v0, the fastest loop (7.52 kHz, 2.2% overshoot). Over the locked corners, the splits and these crossings the crossover spreads from 3.66 to 7.52 kHz, 2.05:1, within the 3.8:1 of P3.
 - The columns up to startup_time come from ``signoff sim signoff/crossings.toml loopgain kick startup biasstart phasenoise`` at the six crossings and ``amploop startmodel`` at four, run on 2026-12-25 from 19:29 UTC on the final design. The pushing column comes from runs from 17:10 UTC, after vgb moved. Before that change, pushing at ss_hot_res_bcs was 73.31 ppm and at ss_hot_rppd_bcs 72.24 ppm (doc/failure-pushing-rppd-bcs-hot.md), and ff_hot_3v0 gave 0.69 ppm.
-- duty, power, system and agreement were not run at the crossings.
+- duty, power, system and agreement were not run at the crossings, nor the first model of the tail's frequency noise.

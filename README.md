@@ -86,7 +86,8 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 | power, regulated (mW) | at most 6 | extracted | 4.01 | | | | met |
 | function_typ, function (MHz) | 69.12 to 84.48 | extracted | 74.26 | 73.57 | 73.54 | 74.81 | met |
 | bias_start (uA) | at least 5 | | 19.43 | 22.18 | 14.36 | 18.39 | met |
-| phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | extracted | -140.26 | -140.09 | -137.83 | -141.40 | met |
+| phase_noise at 100 kHz, model estimate (dBc/Hz) | at most -135 | extracted | -140.26 | -140.09 | -137.83 | -141.40 | met by the Leeson part alone |
+| phase_noise with the tail's frequency noise, first model, runs of 2026-12-25 from 20:20 UTC at ee0dd31 (dBc/Hz) | at most -135 | extracted | -131.45 | -137.39 | -129.23 | -132.11 | fails at tt, ss_cold and ff_cold |
 | regulated tail at the corner's supply (uA, master) | | extracted | 21.73 | 28.52 | 17.48 | 18.42 | printed |
 | start-up tail over regulated tail | 1.4 to 2.2 (aim) | extracted | 1.77 | 1.54 | 1.63 | 1.99 | met |
 | 1 + F | | extracted | 11.67 | 13.07 | 13.95 | 10.06 | printed |
@@ -102,7 +103,7 @@ hodxo_core takes 35,080 um2, the area of its LVS run. It has zero errors in the 
 
 bias_start is a run of hodxo_bias alone, and the start-up tail comes from hodxo_ampctl, so neither involves the core. benches/duty.sp holds 21.76 uA, the regulated tail of tt, and power at tt finds 21.75 uA.
 
-The phase-noise margin is least at ss_cold, 2.83 dB, where the constant-gm current and so the carrier are lowest (Po 6.60 uW). The set-point was raised until that corner gave better than -137 dBc/Hz, and the clamp with it (doc/failure-ampctl-carrier-floor.md). The two largest contributors to the core EMF at f0 are the pair transistors, 14 to 15% each at every corner. The next is one half of a drain load at tt and ff_cold (11%) and the degeneration of one tail sink at ss_hot and ss_cold (11%). The poly bodies of all resistors give 62 to 63% of the EMF.
+The margin of the Leeson part of phase_noise is least at ss_cold, 2.83 dB, where the constant-gm current and so the carrier are lowest (Po 6.60 uW). The set-point was raised until that corner gave better than -137 dBc/Hz, and the clamp with it (doc/failure-ampctl-carrier-floor.md). The two largest contributors to the core EMF at f0 are the pair transistors, 14 to 15% each at every corner. The next is one half of a drain load at tt and ff_cold (11%) and the degeneration of one tail sink at ss_hot and ss_cold (11%). The poly bodies of all resistors give 62 to 63% of the EMF.
 
 The pushing bench finds the regulated tail at each supply on its own. At tt the tail master settles at 22.03 uA at 3.0 V and 21.47 uA at 3.6 V (each tail sink carries 20 times this), with the OTA output at 1.56 V and 1.59 V and the pair's Vds at 1.613 V and 1.617 V. Im(Zc) moves 2.3 ohm with the supply. vgb hangs 1.25 to 1.37 V below vdd, which leaves the tail sinks out of triode at 3.0 V and 125 C even with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md).
 
@@ -112,7 +113,7 @@ phase_noise_1k misses its stretch bound by 3.6 to 6.9 dB. It is a stretch row an
 
 startup_time, also a stretch row, is met at every corner. The resonator grows to the set-point in 22 to 28 us. The control clamp holds the OTA output at the edge of the steering range during the growth, so the dead time is at most 1.6 us, and the loop's approach takes 78 to 164 us at crossovers of 3.7 to 6.5 kHz. The first-order estimate ln((r - 1)/0.01)/(2 pi fc) gives 112 to 179 us for the approach.
 
-The shortest benches, pushing and the model benches were also run outside CI at crossings of process, supply and temperature, at splits of the rppd and cmim corners and at the resistor-type splits, on the final design with the core extracted (doc/design_review.rst, section Crossings on the extraction). Every row run there is met. phase_noise is -137.15 dBc/Hz or better, the start-up tail stays 1.53 to 1.99 times the regulated one, and the crossover spreads 2.05:1. pushing first missed at ss_hot with rppd at bcs (73 ppm) and was mended by the smaller gate-bias drop, so no crossing stands in signoff/pending. At tt with rhigh at bcs and rppd at wcs a held-tail run of the search first stopped on a too small step at its first point; the bench now reruns such a run with half the largest step (doc/failure-held-tail-first-step.md), and that split gives -138.38 dBc/Hz, a ratio of 1.70, 78.6 degrees and 177.0 us. Every binding row is met at every locked corner, so signoff/pending lists no row. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, ccomp_as_hold fails amp_loop_pm, and the layout fault pwell_ring_left_out fails lvs.
+The shortest benches, pushing and the model benches were also run outside CI at crossings of process, supply and temperature, at splits of the rppd and cmim corners and at the resistor-type splits, on the final design with the core extracted (doc/design_review.rst, section Crossings on the extraction). Every row run there is met, phase_noise by its Leeson part alone. The first model of the tail's frequency noise ran at the four locked corners only. The Leeson part of phase_noise is -137.15 dBc/Hz or better, the start-up tail stays 1.53 to 1.99 times the regulated one, and the crossover spreads 2.05:1. pushing first missed at ss_hot with rppd at bcs (73 ppm) and was mended by the smaller gate-bias drop, so no crossing stands in signoff/pending. At tt with rhigh at bcs and rppd at wcs a held-tail run of the search first stopped on a too small step at its first point; the bench now reruns such a run with half the largest step (doc/failure-held-tail-first-step.md), and that split gives -138.38 dBc/Hz for the Leeson part of phase_noise, a ratio of 1.70, 78.6 degrees and 177.0 us. Every row of the limits is met at every locked corner. Phase noise at 100 kHz fails at tt, ss_cold and ff_cold once the tail's frequency noise is counted, and signoff/pending lists it. Every fault is caught in the same run: ota_inputs_swapped fails loop_gain, short_set_point fails phase_noise, ccomp_as_hold fails amp_loop_pm, and the layout fault pwell_ring_left_out fails lvs.
 
 hodxo has no logic, so the logic checks and the logic fault of the specification do not apply. There is no reset, state or clock of its own to test.
 
@@ -131,7 +132,7 @@ ngspice has no periodic noise analysis, so phase_noise is a model estimate fed b
 
 The kTF/(2Po) floor of the same thesis, equations 1.1 and 1.2, reads 6 dB lower and is not used. Because F already counts every source of the core against Rm, the lecture's Rtot/Rx factor is not applied again. The bench prints F, Po, QL, fc, the regulated tail and the three largest shares of the EMF, and its log names the devices behind those shares.
 
-The estimate leaves out the tail's noise turned into frequency noise through the slope of Im(Zc) against the tail (review finding E3). A first model of that term, not yet in the benches, gives -131.45 dBc/Hz at 100 kHz at tt and -129.23 at ss_cold, so the phase_noise figures above are optimistic and the specification's -135 dBc/Hz is not shown to hold with it. The flicker noise of the constant-gm reference's NMOS pair leads (doc/failure-tail-frequency-noise.md).
+The estimate leaves out the tail's noise turned into frequency noise through the slope of Im(Zc) against the tail (review finding E3). A first model of that term, not yet in the benches, gives -131.45 dBc/Hz at 100 kHz at tt and -129.23 at ss_cold, and with it the specification's -135 dBc/Hz fails at tt, ss_cold and ff_cold. The flicker noise of the constant-gm reference's NMOS pair leads (doc/failure-tail-frequency-noise.md).
 
 ## Amplitude loop and start-up model
 

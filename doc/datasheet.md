@@ -40,35 +40,36 @@ hodxo is a 76.8 MHz reference-oscillator macro for the PLL of an automotive radi
 
 ## Performance
 
-Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 22:15 UTC at commit 30f9ab4 (1873 s for `make` and `make test` on 8 cores, beside two power-up records) (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run. The column "Source" says how each figure is made:
+Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run made on a clean clone on 2026-12-25, started 22:15 UTC at commit 30f9ab4 (1873 s for `make` and `make test` on 8 cores, beside two power-up records) (SIGNOFF PASS), except the core_loop_gain row, which comes from `signoff run signoff/hodxo_core.toml` in the same run, and the row of the tail's frequency noise, which comes from `signoff sim signoff/hodxo.toml phasenoise` at each corner on 2026-12-25 from 20:20 UTC at commit ee0dd31 (doc/failure-tail-frequency-noise.md). The column "Source" says how each figure is made:
 
 - extracted: ngspice on transistors, with hodxo_core as its Magic extraction (capacitance only, made lighter by layout/sim_netlist.py) and hodxo_bias and hodxo_ampctl as schematics;
 - schematic: ngspice on the schematics alone;
 - model: the Python model (package hodxo), fed by block runs on the same netlists at the same corner in the same run.
 
-| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| core_loop_gain, core alone, tail 28.4 uA | at least 2.5 | extracted | 4.23 | 3.85 | 4.90 | 4.00 |
-| loop_gain, start-up tail | at least 2.5 | extracted | 4.41 | 4.59 | 4.80 | 4.09 |
-| kick_decay, motional branch removed (dB in 1 us) | at most -20 | extracted | -73.0 | -71.0 | -68.1 | -78.3 |
-| kick_latch (mV) | at most 10 | extracted | 5.4e-4 | 6.5e-4 | 1.0e-4 | 2.0e-6 |
-| startup_growth, de-Qed, 1 mV kick (dB in 2 us) | at least 40 | extracted | 67.3 | 66.7 | 62.9 | 68.2 |
-| amp_loop_pm (deg) | at least 55 | model | 76.9 | 76.9 | 79.4 | 71.4 |
-| amp_loop_overshoot, 10% step (%) | at most 10 | model | 0 | 0 | 0 | 0.86 |
-| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.44 | 49.47 | 49.78 |
-| duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | |
-| pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 |
-| phase_noise at 100 kHz (dBc/Hz) | at most -135 | model fed by .noise | -140.26 | -140.09 | -137.83 | -141.40 |
-| power, 3.3 V, 27 C (mW) | at most 6 | extracted | 4.01 | | | |
-| phase_noise_1k, stretch (dBc/Hz) | at most -110 | model fed by .noise | -105.07 | -104.41 | -103.15 | -106.40 |
-| startup_time, stretch (us) | at most 300 | model | 155.9 | 166.8 | 187.6 | 108.1 |
-| model_agreement, tail held at 24 uA (%) | at most 10 | model and extracted | 0.10 | 2.79 | 0.11 | 0.15 |
-| function_typ, function (MHz) | 69.12 to 84.48 | extracted | 74.26 | 73.57 | 73.54 | 74.81 |
-| bias_start (uA) | at least 5 | schematic | 19.43 | 22.18 | 14.36 | 18.39 |
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| core_loop_gain, core alone, tail 28.4 uA | at least 2.5 | extracted | 4.23 | 3.85 | 4.90 | 4.00 | met |
+| loop_gain, start-up tail | at least 2.5 | extracted | 4.41 | 4.59 | 4.80 | 4.09 | met |
+| kick_decay, motional branch removed (dB in 1 us) | at most -20 | extracted | -73.0 | -71.0 | -68.1 | -78.3 | met |
+| kick_latch (mV) | at most 10 | extracted | 5.4e-4 | 6.5e-4 | 1.0e-4 | 2.0e-6 | met |
+| startup_growth, de-Qed, 1 mV kick (dB in 2 us) | at least 40 | extracted | 67.3 | 66.7 | 62.9 | 68.2 | met |
+| amp_loop_pm (deg) | at least 55 | model | 76.9 | 76.9 | 79.4 | 71.4 | met |
+| amp_loop_overshoot, 10% step (%) | at most 10 | model | 0 | 0 | 0 | 0.86 | met |
+| duty, tail held at 21.76 uA (%) | 45 to 55 | extracted | 49.64 | 49.44 | 49.47 | 49.78 | met |
+| duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | | met |
+| pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 | met |
+| phase_noise at 100 kHz (dBc/Hz) | at most -135 | model fed by .noise | -140.26 | -140.09 | -137.83 | -141.40 | met by the Leeson part alone |
+| phase_noise with the tail's frequency noise, first model (dBc/Hz) | at most -135 | model fed by .noise, runs of 2026-12-25 from 20:20 UTC at ee0dd31 | -131.45 | -137.39 | -129.23 | -132.11 | fails at tt, ss_cold and ff_cold |
+| power, 3.3 V, 27 C (mW) | at most 6 | extracted | 4.01 | | | | met |
+| phase_noise_1k, stretch (dBc/Hz) | at most -110 | model fed by .noise | -105.07 | -104.41 | -103.15 | -106.40 | missed, printed |
+| startup_time, stretch (us) | at most 300 | model | 155.9 | 166.8 | 187.6 | 108.1 | met |
+| model_agreement, tail held at 24 uA (%) | at most 10 | model and extracted | 0.10 | 2.79 | 0.11 | 0.15 | met |
+| function_typ, function (MHz) | 69.12 to 84.48 | extracted | 74.26 | 73.57 | 73.54 | 74.81 | met |
+| bias_start (uA) | at least 5 | schematic | 19.43 | 22.18 | 14.36 | 18.39 | met |
 
-Every binding row is met at every corner. Of the two stretch rows, startup_time is met at every corner and phase_noise_1k is missed by 3.6 to 6.9 dB. At 1 kHz the Leeson term with a loaded Q near 870 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB. The model does not yet hold the tail's noise turned into frequency noise (doc/design_review.rst, finding E3), so the 1 kHz figure is optimistic.
+Every binding row is met at every corner except phase noise at 100 kHz, which fails at tt, ss_cold and ff_cold once the tail's frequency noise is counted (-129.23 dBc/Hz at ss_cold). The constant-gm reference's flicker reaches the tail above the amplitude loop's crossover (doc/failure-tail-frequency-noise.md). Of the two stretch rows, startup_time is met at every corner and phase_noise_1k is missed by 3.6 to 6.9 dB. At 1 kHz the Leeson term with a loaded Q near 870 lifts the floor by about 33 dB, and the flicker corner of 0.8 to 1.3 kHz adds 2.5 to 3.5 dB. The model does not yet hold the tail's noise turned into frequency noise (doc/design_review.rst, finding E3), so the 1 kHz figure is optimistic.
 
-The least phase-noise margin is 2.83 dB at ss_cold, where the constant-gm current and the carrier are lowest. The carrier follows the square of that current, because the set-point, the loads and the reference are all rppd. At the resistor-type splits and the crossings the estimate stays at -137.1 dBc/Hz or better (doc/design_review.rst, section Crossings on the extraction).
+The least margin of the Leeson part of phase_noise is 2.83 dB at ss_cold, where the constant-gm current and the carrier are lowest. The carrier follows the square of that current, because the set-point, the loads and the reference are all rppd. At the resistor-type splits and the crossings the Leeson part of phase_noise stays at -137.1 dBc/Hz or better (doc/design_review.rst, section Crossings on the extraction).
 
 The function rows run the whole macro from a supply ramp with the de-Qed resonator (Q = 50), whose pulling is 40 times that of the real one, so the clock runs near 74 MHz there. At full Q, Im(Zc) of 471 to 819 ohm at the regulated tail (pushing bench) pulls the carrier by -588 to -1024 ppm, a fixed offset that the PLL's division ratio must include.
 
@@ -130,7 +131,7 @@ Each curve is drawn by doc/curves.py (`make curves`) from the run named in its f
 
 ![Phase noise](phase_noise.png)
 
-Phase noise against offset at tt and at ss_cold, the corner with the least margin at 100 kHz.
+The Leeson part of phase noise against offset at tt and at ss_cold, the corner with the least margin at 100 kHz. The tail's frequency noise is not in it.
 
 ![Zc against tail](zc_tail.png)
 
@@ -182,16 +183,16 @@ The resistor-type splits take rhigh and rppd to opposite kit corner values at ea
 
 | Case | Runs | Result |
 |---|---|---|
-| rhigh and rppd at opposite kit corners, at each locked corner (8 splits) | loopgain, phasenoise, amploop, startmodel; pushing at ss_hot with rppd at bcs | loop_gain 4.04 to 4.97, phase_noise -137.23 to -143.91 dBc/Hz, start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp, amp_loop_pm 71.3 to 79.5 deg, startup_time 103 to 188 us, pushing 7.20 ppm |
-| ff, 3.0 V, 125 C; ss, 3.6 V, -40 C; rppd against cmim at ff_cold and ss_hot (6 crossings) | loopgain, kick, startup, biasstart, phasenoise; amploop and startmodel at four; pushing at two | every row met; loop_gain at least 3.86, phase_noise -137.15 dBc/Hz or better, amp_loop_pm at least 68.8 deg, startup_time at most 185.6 us, pushing 2.01 and 7.25 ppm |
+| rhigh and rppd at opposite kit corners, at each locked corner (8 splits) | loopgain, phasenoise, amploop, startmodel; pushing at ss_hot with rppd at bcs | loop_gain 4.04 to 4.97, the Leeson part of phase_noise -137.23 to -143.91 dBc/Hz, start-up tail 1.53 to 1.99 times the regulated one and 0.986 to 0.995 of iclamp, amp_loop_pm 71.3 to 79.5 deg, startup_time 103 to 188 us, pushing 7.20 ppm |
+| ff, 3.0 V, 125 C; ss, 3.6 V, -40 C; rppd against cmim at ff_cold and ss_hot (6 crossings) | loopgain, kick, startup, biasstart, phasenoise; amploop and startmodel at four; pushing at two | every row run met, phase_noise by its Leeson part alone; loop_gain at least 3.86, the Leeson part of phase_noise -137.15 dBc/Hz or better, amp_loop_pm at least 68.8 deg, startup_time at most 185.6 us, pushing 2.01 and 7.25 ppm |
 
-The splits ran on 2026-12-25 from 16:42 UTC, pushing at three cases from 17:10 UTC and the six crossings from 19:29 UTC. At tt with rhigh at bcs and rppd at wcs the first run gave no phasenoise, amploop or startmodel figure, because a held-tail run of the search stopped on a too small step at its first point. The bench now reruns such a run once with half the largest step (doc/failure-held-tail-first-step.md), and the split's run from 19:50 UTC gave -138.38 dBc/Hz, a ratio of 1.70, 78.6 deg and 177.0 us. Before vgb moved to 1.3 V below vdd, pushing reached 73 ppm at ss_hot with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md).
+The splits ran on 2026-12-25 from 16:42 UTC, pushing at three cases from 17:10 UTC and the six crossings from 19:29 UTC. At tt with rhigh at bcs and rppd at wcs the first run gave no phasenoise, amploop or startmodel figure, because a held-tail run of the search stopped on a too small step at its first point. The bench now reruns such a run once with half the largest step (doc/failure-held-tail-first-step.md), and the split's run from 19:50 UTC gave -138.38 dBc/Hz for the Leeson part of phase_noise, a ratio of 1.70, 78.6 deg and 177.0 us. Before vgb moved to 1.3 V below vdd, pushing reached 73 ppm at ss_hot with rppd at bcs (doc/failure-pushing-rppd-bcs-hot.md). The first model of the tail's frequency noise ran at the four locked corners only, not at the splits and crossings.
 
 ## Not run
 
 - hodxo_bias and hodxo_ampctl are not drawn, so every macro figure holds them as schematics with estimated wire loads (30 fF per route).
 - The extraction is capacitance only. Wire resistance, the isolated p-well's junction capacitance and the poly bodies' capacitance are not simulated.
-- ngspice has no periodic noise analysis, so the phase noise is an estimate from the core's linear .noise at the regulated point and the squarer's noise is not in it. The tail's noise turned into frequency noise is not in it either (finding E3). A first model of that term, not yet in the benches, puts phase_noise at -131.45 dBc/Hz at tt and -129.23 at ss_cold, over the specification's -135, because the reference's flicker reaches the tail above the amplitude loop's crossover (doc/failure-tail-frequency-noise.md). Until the model and the design hold that term, the phase-noise figures of this datasheet are optimistic.
+- ngspice has no periodic noise analysis, so the phase noise is an estimate from the core's linear .noise at the regulated point and the squarer's noise is not in it.
 - The full-Q amplitude is taken equal to the de-Qed one at the same tail, since Rm is the same. No transistor run uses the full-Q resonator for the amplitude, and the amplitude law is a line through two held-tail runs (finding E4).
 - The power-up records use the de-Qed resonator, so their growth is some 40 times faster than at full Q. A whole-macro run at full Q was not made. It would need some 10 ms, about 800,000 periods.
 - duty, power, system and agreement were not run at the crossings, and pushing only at ff_hot_3v0 and at ss_hot with rppd at bcs.
