@@ -59,7 +59,7 @@ Every figure comes from the whole `signoff run signoff/hodxo.toml` that .ci/run 
 | duty_mismatch, 20 samples at tt (%) | 45 to 55 | extracted | 48.51 to 51.38 | | | | met |
 | pushing, 3.0 to 3.6 V (ppm) | at most 20 | extracted | 2.86 | 2.11 | 2.90 | 3.60 | met |
 | phase_noise at 100 kHz (dBc/Hz) | at most -135 | model fed by .noise | -140.26 | -140.09 | -137.83 | -141.40 | met by the Leeson part alone |
-| phase_noise with the tail's frequency noise, first model (dBc/Hz) | at most -135 | model fed by .noise, runs of 2026-12-25 from 20:20 UTC at ee0dd31 | -131.45 | -137.39 | -129.23 | -132.11 | fails at tt, ss_cold and ff_cold |
+| phase_noise with the tail's frequency noise, first model (dBc/Hz) | at most -135 | model fed by .noise | -131.45 | -137.39 | -129.23 | -132.11 | fails at tt, ss_cold and ff_cold |
 | power, 3.3 V, 27 C (mW) | at most 6 | extracted | 4.01 | | | | met |
 | phase_noise_1k, stretch (dBc/Hz) | at most -110 | model fed by .noise | -105.07 | -104.41 | -103.15 | -106.40 | missed, printed |
 | startup_time, stretch (us) | at most 300 | model | 155.9 | 166.8 | 187.6 | 108.1 | met |
